@@ -1,0 +1,72 @@
+* channels: whole circuit, four centre tones and their inverses, one transient
+.include $ROOT/cells/pfb_top.spice
+.include $ROOT/benches/pfb_sequencer_cosim.spice
+
+.param fs=200e6 amp=0.2 vcm=0.4
+.func edge(x) {min(max(x/1n, 0), 1)}
+.func frame(t0) {edge(time-t0+0.5n) - edge(time-t0-79.5n)}
+
+* SUPPLIES
+VDD  vdd  0 {vdd}
+VDDH vddh 0 {vddh}
+VCM  vcm0 0 {vcm}
+RCM  vcm0 vcm 5
+
+* CLOCK AND CONTROLS
+* First rising edge at 1 ns; reset released in the low phase, so cycle 0 of frame 0 opens at 11 ns
+VCK  ck0 0 PULSE(0 {vdd} 0.95n 100p 100p 2.4n 5n)
+RCK  ck0 clk 50
+VRST rst0 0 PWL(0 0 3.45n 0 3.55n {vdd})
+RRST rst0 rst_n 50
+VTL  tlow 0 0
+RTE  tlow test_en 50
+RTS0 tlow ts0 50
+RTS1 tlow ts1 50
+RTS2 tlow ts2 50
+RTS3 tlow ts3 50
+RTC0 tlow tc0 50
+RTC1 tlow tc1 50
+
+* INPUT
+* Frame j (cycle 0 at 11 ns + 80 ns j) sees one tone from its cycle 15 before to its cycle 14, with 1 ns edges
+* in between. Nominal sampling of tap 0 is the clock fall, 2.5 ns into cycle 0.
+BST stim 0 V = amp*frame(86n)
++ - amp*frame(166n)
++ + amp*frame(246n)*cos(2*pi*fs/4*(time-248.5n))
++ - amp*frame(326n)*cos(2*pi*fs/4*(time-328.5n))
++ + amp*frame(406n)*cos(2*pi*fs/4*(time-408.5n)+pi/2)
++ - amp*frame(486n)*cos(2*pi*fs/4*(time-488.5n)+pi/2)
++ + amp*frame(566n)*cos(2*pi*fs/2*(time-568.5n))
++ - amp*frame(646n)*cos(2*pi*fs/2*(time-648.5n))
+EP inp0 vcm stim 0 0.5
+EN inn0 vcm stim 0 -0.5
+RINP inp0 vinp 50
+RINN inn0 vinn 50
+
+* DEVICE UNDER TEST
+XDUT vinp vinn vcm clk rst_n test_en ts0 ts1 ts2 ts3 tc0 tc1
++ out0p out0n out1ip out1in out1qp out1qn out2p out2n valid toutp toutn vdd vddh 0 pfb_top
+
+* LOADS
+* ADC stand-ins, 200 fF each
+XL0P out0p  0 cap_cmim w=11.5u l=11.5u
+XL0N out0n  0 cap_cmim w=11.5u l=11.5u
+XLIP out1ip 0 cap_cmim w=11.5u l=11.5u
+XLIN out1in 0 cap_cmim w=11.5u l=11.5u
+XLQP out1qp 0 cap_cmim w=11.5u l=11.5u
+XLQN out1qn 0 cap_cmim w=11.5u l=11.5u
+XL2P out2p  0 cap_cmim w=11.5u l=11.5u
+XL2N out2n  0 cap_cmim w=11.5u l=11.5u
+CTP toutp 0 5p
+CTN toutn 0 5p
+
+.option method=gear
+.control
+set num_threads=1
+save v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)
+tran 20p 800n uic
+set wr_singlescale
+set wr_vecnames
+wrdata channels.dat v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)
+.endc
+.end

@@ -1,0 +1,95 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from iwaku.channels import centre_figures
+from iwaku.frames import sample_frames
+from iwaku.waveform import crossings, read_wrdata
+
+# FRAME PLAN
+# Must match the BST source of channels.sp, which this script checks sample by sample.
+FS = 200e6
+AMPLITUDE = 0.2
+FRAME0 = 11e-9
+FRAME = 80e-9
+SCHEDULE = [("warmup",), ("dc", 1), ("dc", -1), ("fs4", 0, 1), ("fs4", 0, -1),
+            ("fs4", 90, 1), ("fs4", 90, -1), ("fs2", 1), ("fs2", -1)]
+GATE_LEVEL = 0.8    # sampling edge: tap 0 gate line falling through VCM + 0.4 V
+
+
+def stimulus(entry, frame, t):
+    start = FRAME0 + frame * FRAME + 2.5e-9
+    kind = entry[0]
+    if kind == "warmup":
+        return 0.0
+    sign = entry[-1]
+    if kind == "dc":
+        return sign * AMPLITUDE
+    if kind == "fs4":
+        return sign * AMPLITUDE * math.cos(2 * math.pi * FS / 4 * (t - start) + math.radians(entry[1]))
+    return sign * AMPLITUDE * math.cos(2 * math.pi * FS / 2 * (t - start))
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(run / "channels.dat",
+                       required=["time", "v(valid)", "v(xdut.gp0)", "v(stim)"] +
+                       [f"v({name})" for name in ("out0p", "out0n", "out1ip", "out1in",
+                                                  "out1qp", "out1qn", "out2p", "out2n")])
+    t = data["time"]
+    vdd = float(np.max(data["v(valid)"]))
+
+    # SAMPLING INSTANTS
+    # one fall of the tap 0 gate line a frame; its lag behind the clock fall sets the tone phase
+    samples = crossings(t, data["v(xdut.gp0)"], GATE_LEVEL, "fall")
+    if samples.size < len(SCHEDULE):
+        raise SystemExit(f"channels: {samples.size} tap 0 samples, {len(SCHEDULE)} frames planned")
+    samples = samples[:len(SCHEDULE)]
+    nominal = FRAME0 + FRAME * np.arange(len(SCHEDULE)) + 2.5e-9
+    lag = samples - nominal
+    if np.any(np.abs(lag) > 1e-9):
+        raise SystemExit(f"channels: tap 0 samples off their frames by {lag * 1e9} ns")
+
+    # STIMULUS CHECK
+    for frame, entry in enumerate(SCHEDULE):
+        for n in range(13):
+            when = samples[frame] + 5e-9 * n
+            expected = stimulus(entry, frame, when)
+            seen = float(np.interp(when, t, data["v(stim)"]))
+            if abs(seen - expected) > 1e-3:
+                raise SystemExit(f"channels: frame {frame} tap {n} stimulus {seen:.4f} V, planned {expected:.4f} V")
+
+    # READINGS AT VALID
+    differential = {
+        "X0": data["v(out0p)"] - data["v(out0n)"],
+        "I": data["v(out1ip)"] - data["v(out1in)"],
+        "Q": data["v(out1qp)"] - data["v(out1qn)"],
+        "X2": data["v(out2p)"] - data["v(out2n)"],
+    }
+    readings = sample_frames(t, data["v(valid)"], differential, vdd / 2)
+    if len(readings) < len(SCHEDULE):
+        raise SystemExit(f"channels: {len(readings)} VALID windows, {len(SCHEDULE)} frames planned")
+    readings = readings[:len(SCHEDULE)]
+
+    delay = float(np.mean(lag[1:]))
+    figures = centre_figures(readings, SCHEDULE, AMPLITUDE,
+                             phase_fs4=2 * math.pi * FS / 4 * delay,
+                             phase_fs2=2 * math.pi * FS / 2 * delay)
+
+    for frame, reading in enumerate(readings):
+        print(f"frame {frame} {SCHEDULE[frame]}: " +
+              " ".join(f"{name}={value * 1e3:.2f}mV" for name, value in reading.items()))
+    for name, gain in figures["gains"].items():
+        print(f"gain_{name.lower()}_db = {20 * math.log10(max(gain, 1e-6)):.4f}")
+    print(f"sample_delay_ps = {delay * 1e12:.1f}")
+    for name in ("ch1_gain_db", "min_gain_db", "gain_spread_db", "isolation_db"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

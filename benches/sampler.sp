@@ -1,0 +1,83 @@
+Iwaku sampler bench, bootstrapped tap 4 of branch 0 with a tone near fs/2
+
+.param fclk=200e6
+.param vcm=0.4 amplitude=0.2 records=64 cycles=31 settle=8
+.param tper={1/fclk} fin={fclk*cycles/records}
+.param tfirst={tper/2} tedge=100p
+.param step_time={tfirst+0.75*tper} step_end={tfirst+2.75*tper} tone_start={tfirst+3*tper}
+
+.csparam tper={tper}
+.csparam tfirst={tfirst}
+.csparam records={records}
+.csparam cycles={cycles}
+.csparam settle={settle}
+.csparam amplitude={amplitude}
+
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+
+* CLOCK AND ENABLE
+VPHI clock 0 PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+RPHI clock phi1 50
+REN vdd en 10k
+
+* INPUT
+* full-scale step for the residue, then the tone
+VTONE_P tone_p 0 SIN({vcm} {amplitude} {fin} {tone_start})
+VSTEP_P source_p tone_p PWL(0 {-amplitude} {step_time} {-amplitude} {step_time+tedge} {amplitude}
++ {step_end} {amplitude} {step_end+tedge} 0)
+RSOURCE_P source_p inp 50
+VTONE_N tone_n 0 SIN({vcm} {-amplitude} {fin} {tone_start})
+VSTEP_N source_n tone_n PWL(0 {amplitude} {step_time} {amplitude} {step_time+tedge} {-amplitude}
++ {step_end} {-amplitude} {step_end+tedge} 0)
+RSOURCE_N source_n inn 50
+
+* DEVICE UNDER TEST
+XBP inp en phi1 gp4 vdd 0 pfb_bootstrap
+XBN inn en phi1 gn4 vdd 0 pfb_bootstrap
+XSLICE inp inn 0 gp4 0 0 0 gn4 0 0 0 0 vcm vcm vcm vcm 0 pfb_slice0
+
+.control
+set num_threads=1
+let tstep = tper/400
+let tstop = tfirst + (settle + records + 1)*tper
+tran $&tstep $&tstop
+
+* STRESS WAVEFORMS
+set wr_singlescale
+set wr_vecnames
+wrdata sampler_nodes.txt allv
+
+* HELD SAMPLES
+linearize v(xslice.t4ap) v(xslice.t4an) v(source_p) v(source_n)
+set linear = $curplot
+let held_wave = v(xslice.t4ap) - v(xslice.t4an)
+let source_wave = v(source_p) - v(source_n)
+
+* residue at 1.9 ns after the second rise, when a 0.6 ns gap would close the window
+let position = (tfirst + tper + 1.9e-9)/tstep
+let lower = floor(position)
+let fraction = position - lower
+let tracked = held_wave[lower]*(1 - fraction) + held_wave[lower + 1]*fraction
+let target = source_wave[lower]
+let residue = 100*abs(target - tracked)/(4*amplitude)
+echo "track_residue_pct = $&residue"
+
+setplot new
+let sample = vector(records)
+setscale sample
+let held = 0*sample
+let tone_cycles = 0*sample + cycles
+let k = 0
+while k < records
+  let index = floor((tfirst + (settle + k + 0.75)*tper)/tstep + 0.5)
+  let held[k] = {$linear}.held_wave[index]
+  let k = k + 1
+end
+wrdata sampler_held.txt held tone_cycles
+.endc
+
+.end

@@ -1,0 +1,65 @@
+* Branch 1 of the window (taps 1, 5, 9 of 4, 37, 19 units), both sides.
+* Branch 3 is the same cell time-reversed: taps 11, 7, 3 on GP1, GP5, GP9, with its half B on A and half A on B.
+.subckt pfb_slice13 VINP VINN GP1 GP5 GP9 GN1 GN5 GN9 P1 P2 AP AN BP BN VSS
+
+* SAMPLING SWITCHES
+* 0.25 um a unit, tap 5 split 26 and 11 between the halves
+XS1AP VINP GP1 T1AP VSS sg13_lv_nmos w=1u l=0.13u
+XS5AP VINP GP5 T5AP VSS sg13_lv_nmos w=6.5u l=0.13u ng=4
+XS5BP VINP GP5 T5BP VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
+XS9BP VINP GP9 T9BP VSS sg13_lv_nmos w=4.75u l=0.13u ng=3
+XS1AN VINN GN1 T1AN VSS sg13_lv_nmos w=1u l=0.13u
+XS5AN VINN GN5 T5AN VSS sg13_lv_nmos w=6.5u l=0.13u ng=4
+XS5BN VINN GN5 T5BN VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
+XS9BN VINN GN9 T9BN VSS sg13_lv_nmos w=4.75u l=0.13u ng=3
+
+* GATE LOAD DUMMIES
+* Every tap line carries 40 units of switch
+XD1P VINP GP1 VINP VSS sg13_lv_nmos w=9u l=0.13u ng=5
+XD5P VINP GP5 VINP VSS sg13_lv_nmos w=0.75u l=0.13u
+XD9P VINP GP9 VINP VSS sg13_lv_nmos w=5.25u l=0.13u ng=3
+XD1N VINN GN1 VINN VSS sg13_lv_nmos w=9u l=0.13u ng=5
+XD5N VINN GN5 VINN VSS sg13_lv_nmos w=0.75u l=0.13u
+XD9N VINN GN9 VINN VSS sg13_lv_nmos w=5.25u l=0.13u ng=3
+
+* SHARING SWITCHES
+* 0.5 um a unit
+XH1AP T1AP P1 AP VSS sg13_lv_nmos w=2u l=0.13u
+XH5AP T5AP P1 AP VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XH5BP T5BP P1 BP VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XH9BP T9BP P1 BP VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
+XH1AN T1AN P1 AN VSS sg13_lv_nmos w=2u l=0.13u
+XH5AN T5AN P1 AN VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XH5BN T5BN P1 BN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XH9BN T9BN P1 BN VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
+
+* HALF BRIDGE
+XBP AP P2 BP VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XBN AN P2 BN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+
+* UNIT GROUPS
+XC1AP T1AP VSS cap_cmim w=4.03u l=4.03u m=4
+XC5AP T5AP VSS cap_cmim w=4.03u l=4.03u m=26
+XC5BP T5BP VSS cap_cmim w=4.03u l=4.03u m=11
+XC9BP T9BP VSS cap_cmim w=4.03u l=4.03u m=19
+XC1AN T1AN VSS cap_cmim w=4.03u l=4.03u m=4
+XC5AN T5AN VSS cap_cmim w=4.03u l=4.03u m=26
+XC5BN T5BN VSS cap_cmim w=4.03u l=4.03u m=11
+XC9BN T9BN VSS cap_cmim w=4.03u l=4.03u m=19
+
+* WIRE ESTIMATES
+* Top-plate routes: 0.5 fF at the switch plus 0.04 fF a unit
+CW1AP T1AP VSS 0.66f
+CW5AP T5AP VSS 1.54f
+CW5BP T5BP VSS 0.94f
+CW9BP T9BP VSS 1.26f
+CW1AN T1AN VSS 0.66f
+CW5AN T5AN VSS 1.54f
+CW5BN T5BN VSS 0.94f
+CW9BN T9BN VSS 1.26f
+* half bus
+CWAP AP VSS 8f
+CWBP BP VSS 8f
+CWAN AN VSS 8f
+CWBN BN VSS 8f
+.ends pfb_slice13

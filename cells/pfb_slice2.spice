@@ -1,0 +1,62 @@
+* Branch 2 of the window: taps 2, 6, 10 (10, 40, 10 units), both sides.
+.subckt pfb_slice2 VINP VINN GP2 GP6 GP10 GN2 GN6 GN10 P1 P2 AP AN BP BN VSS
+
+* SAMPLING SWITCHES
+* 0.25 um a unit, tap 6 split 20 and 20 between the halves
+XS2AP  VINP GP2  T2AP  VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+XS6AP  VINP GP6  T6AP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS6BP  VINP GP6  T6BP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS10BP VINP GP10 T10BP VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+XS2AN  VINN GN2  T2AN  VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+XS6AN  VINN GN6  T6AN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS6BN  VINN GN6  T6BN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS10BN VINN GN10 T10BN VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+
+* GATE LOAD DUMMIES
+* Tap 6 is the 40-unit reference and needs none
+XD2P  VINP GP2  VINP VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
+XD10P VINP GP10 VINP VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
+XD2N  VINN GN2  VINN VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
+XD10N VINN GN10 VINN VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
+
+* SHARING SWITCHES
+* 0.5 um a unit
+XH2AP  T2AP  P1 AP VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XH6AP  T6AP  P1 AP VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XH6BP  T6BP  P1 BP VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XH10BP T10BP P1 BP VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XH2AN  T2AN  P1 AN VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XH6AN  T6AN  P1 AN VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XH6BN  T6BN  P1 BN VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XH10BN T10BN P1 BN VSS sg13_lv_nmos w=5u l=0.13u ng=3
+
+* HALF BRIDGE
+XBP AP P2 BP VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XBN AN P2 BN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+
+* UNIT GROUPS
+XC2AP  T2AP  VSS cap_cmim w=4.03u l=4.03u m=10
+XC6AP  T6AP  VSS cap_cmim w=4.03u l=4.03u m=20
+XC6BP  T6BP  VSS cap_cmim w=4.03u l=4.03u m=20
+XC10BP T10BP VSS cap_cmim w=4.03u l=4.03u m=10
+XC2AN  T2AN  VSS cap_cmim w=4.03u l=4.03u m=10
+XC6AN  T6AN  VSS cap_cmim w=4.03u l=4.03u m=20
+XC6BN  T6BN  VSS cap_cmim w=4.03u l=4.03u m=20
+XC10BN T10BN VSS cap_cmim w=4.03u l=4.03u m=10
+
+* WIRE ESTIMATES
+* Top-plate routes: 0.5 fF at the switch plus 0.04 fF a unit
+CW2AP  T2AP  VSS 0.9f
+CW6AP  T6AP  VSS 1.3f
+CW6BP  T6BP  VSS 1.3f
+CW10BP T10BP VSS 0.9f
+CW2AN  T2AN  VSS 0.9f
+CW6AN  T6AN  VSS 1.3f
+CW6BN  T6BN  VSS 1.3f
+CW10BN T10BN VSS 0.9f
+* half bus
+CWAP AP VSS 8f
+CWBP BP VSS 8f
+CWAN AN VSS 8f
+CWBN BN VSS 8f
+.ends pfb_slice2

@@ -1,0 +1,19 @@
+* Test buffer: thick-oxide PMOS source followers on VDDH, biased from an rppd reference, off unless ENH is high.
+.subckt pfb_testbuf MUXP MUXN TOUTP TOUTN ENH VDDH VSS
+
+* BIAS REFERENCE
+* About 100 uA: (VDDH - VSG) across 80 squares of rppd
+XRB REF RX VSS rppd w=0.5u l=40u
+XNE RX ENH VSS VSS sg13_hv_nmos w=2u l=0.45u
+XPR REF REF VDDH VDDH sg13_hv_pmos w=10u l=1u ng=2
+* Off state: mirror gate pulled to VDDH, so neither follower draws current
+XPO REF ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+
+* FOLLOWERS
+* Twice the reference current, 200 uA a side: slews 5 pF by 0.2 V in 5 ns
+XPBP TOUTP REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
+XPBN TOUTN REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
+* Bulk on the source: no body effect, so the gain stays near one over the output range
+XSFP VSS MUXP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
+XSFN VSS MUXN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
+.ends pfb_testbuf
