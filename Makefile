@@ -15,14 +15,14 @@ build: $(BUILD)/pfb_sequencer_cells.spice $(BUILD)/pfb_sequencer_cosim.vvp
 
 $(BUILD)/pfb_sequencer_cells.v: $(RTL) flow/synth_sequencer.tcl
 	mkdir -p $(BUILD)
-	yosys -q -c flow/synth_sequencer.tcl > $(BUILD)/synth.log
+	yosys -q -l $(BUILD)/synth_sequencer.log -c flow/synth_sequencer.tcl
 
 $(BUILD)/pfb_sequencer_cells.spice: $(BUILD)/pfb_sequencer_cells.v flow/netlist_to_spice.py
 	$(PYTHON) flow/netlist_to_spice.py $< $@
 
 $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ -s pfb_sequencer_cosim benches/pfb_sequencer_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/pfb_sequencer_cosim.sv $(RTL)
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff pending

@@ -29,15 +29,15 @@ RTC1 tlow tc1 50
 
 * INPUT
 * Frame j (cycle 0 at 11 ns + 80 ns j) sees one tone from its cycle 15 before to its cycle 14, with 1 ns edges
-* in between. Nominal sampling of tap 0 is the clock fall, 2.5 ns into cycle 0.
+* in between. Tone phases count from the nominal sampling of tap 0, the clock fall 2.5 ns into cycle 0.
 BST stim 0 V = amp*frame(86n)
 + - amp*frame(166n)
-+ + amp*frame(246n)*cos(2*pi*fs/4*(time-248.5n))
-+ - amp*frame(326n)*cos(2*pi*fs/4*(time-328.5n))
-+ + amp*frame(406n)*cos(2*pi*fs/4*(time-408.5n)+pi/2)
-+ - amp*frame(486n)*cos(2*pi*fs/4*(time-488.5n)+pi/2)
-+ + amp*frame(566n)*cos(2*pi*fs/2*(time-568.5n))
-+ - amp*frame(646n)*cos(2*pi*fs/2*(time-648.5n))
++ + amp*frame(246n)*cos(2*pi*fs/4*(time-253.5n))
++ - amp*frame(326n)*cos(2*pi*fs/4*(time-333.5n))
++ + amp*frame(406n)*cos(2*pi*fs/4*(time-413.5n)+pi/2)
++ - amp*frame(486n)*cos(2*pi*fs/4*(time-493.5n)+pi/2)
++ + amp*frame(566n)*cos(2*pi*fs/2*(time-573.5n))
++ - amp*frame(646n)*cos(2*pi*fs/2*(time-653.5n))
 EP inp0 vcm stim 0 0.5
 EN inn0 vcm stim 0 -0.5
 RINP inp0 vinp 50
@@ -60,11 +60,11 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
-.option method=gear
+.option method=trap klu reltol=1e-2
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)
-tran 20p 800n uic
+tran 0.1n 800n uic
 set wr_singlescale
 set wr_vecnames
 wrdata channels.dat v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iwaku.channels import centre_figures
+from iwaku.channels import centre_figures, sampling_phase
 from iwaku.frames import sample_frames
 from iwaku.waveform import crossings, read_wrdata
 
@@ -19,7 +19,7 @@ FRAME0 = 11e-9
 FRAME = 80e-9
 SCHEDULE = [("warmup",), ("dc", 1), ("dc", -1), ("fs4", 0, 1), ("fs4", 0, -1),
             ("fs4", 90, 1), ("fs4", 90, -1), ("fs2", 1), ("fs2", -1)]
-GATE_LEVEL = 0.8    # sampling edge: tap 0 gate line falling through VCM + 0.4 V
+GATE_LEVEL = 0.8    # tap 0 gate line falling through VCM + 0.4 V, to place the frames
 
 
 def stimulus(entry, frame, t):
@@ -45,7 +45,7 @@ def main():
     vdd = float(np.max(data["v(valid)"]))
 
     # SAMPLING INSTANTS
-    # one fall of the tap 0 gate line a frame; its lag behind the clock fall sets the tone phase
+    # one fall of the tap 0 gate line a frame, close behind the clock fall
     samples = crossings(t, data["v(xdut.gp0)"], GATE_LEVEL, "fall")
     if samples.size < len(SCHEDULE):
         raise SystemExit(f"channels: {samples.size} tap 0 samples, {len(SCHEDULE)} frames planned")
@@ -76,17 +76,18 @@ def main():
         raise SystemExit(f"channels: {len(readings)} VALID windows, {len(SCHEDULE)} frames planned")
     readings = readings[:len(SCHEDULE)]
 
-    delay = float(np.mean(lag[1:]))
-    figures = centre_figures(readings, SCHEDULE, AMPLITUDE,
-                             phase_fs4=2 * math.pi * FS / 4 * delay,
-                             phase_fs2=2 * math.pi * FS / 2 * delay)
+    # The effective sampling instant sits ahead of the gate-line crossing by the tracking lag, so its phase
+    # is read from the fs/4 pairs themselves; fs/2 lags by twice that angle.
+    phase = sampling_phase(readings, SCHEDULE)
+    figures = centre_figures(readings, SCHEDULE, AMPLITUDE, phase_fs4=phase, phase_fs2=2 * phase)
 
     for frame, reading in enumerate(readings):
         print(f"frame {frame} {SCHEDULE[frame]}: " +
               " ".join(f"{name}={value * 1e3:.2f}mV" for name, value in reading.items()))
     for name, gain in figures["gains"].items():
         print(f"gain_{name.lower()}_db = {20 * math.log10(max(gain, 1e-6)):.4f}")
-    print(f"sample_delay_ps = {delay * 1e12:.1f}")
+    print(f"gate_fall_lag_ps = {np.mean(lag[1:]) * 1e12:.1f}")
+    print(f"sample_lag_ps = {phase / (2 * math.pi * FS / 4) * 1e12:.1f}")
     for name in ("ch1_gain_db", "min_gain_db", "gain_spread_db", "isolation_db"):
         print(f"{name} = {figures[name]:.4f}")
 

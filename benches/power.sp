@@ -48,10 +48,11 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
+.option method=trap klu
 .control
 set num_threads=1
 save i(vdd) i(vddh) i(vcm) v(vdd) v(vddh) v(vcm0)
-tran 20p 251n uic
+tran 0.1n 251n uic
 * supply powers in mW over frames 1 and 2, after the start-up frame
 let pvdd_t = -v(vdd)*i(vdd)*1e3
 let pvddh_t = -v(vddh)*i(vddh)*1e3
@@ -60,7 +61,7 @@ meas tran pvdd avg pvdd_t from=91n to=251n
 meas tran pvddh avg pvddh_t from=91n to=251n
 meas tran pvcm avg pvcm_t from=91n to=251n
 * VCM counts only where it delivers power
-let pvcm_counted = pvcm*(pvcm > 0)
+let pvcm_counted = pvcm*(pvcm gt 0)
 let ptotal = pvdd + pvddh + pvcm_counted
 echo "power_vdd_mw = $&pvdd"
 echo "power_vddh_mw = $&pvddh"

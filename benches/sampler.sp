@@ -49,7 +49,7 @@ tran $&tstep $&tstop
 * STRESS WAVEFORMS
 set wr_singlescale
 set wr_vecnames
-wrdata sampler_nodes.txt allv
+wrdata sampler_nodes.txt v(inp) v(inn) v(en) v(phi1) v(vdd) v(gp4) v(gn4) v(xslice.t4ap) v(xslice.t4an) v(xbp.boot_bottom) v(xbp.boot_top) v(xbp.cascode) v(xbp.discharge) v(xbp.discharge_stack) v(xbp.off) v(xbp.off_stack) v(xbp.on) v(xbp.pass_gate) v(xbp.pulldown) v(xbp.released) v(xbp.reset) v(xbp.reset_n) v(xbn.boot_bottom) v(xbn.boot_top) v(xbn.cascode) v(xbn.discharge) v(xbn.discharge_stack) v(xbn.off) v(xbn.off_stack) v(xbn.on) v(xbn.pass_gate) v(xbn.pulldown) v(xbn.released) v(xbn.reset) v(xbn.reset_n)
 
 * HELD SAMPLES
 linearize v(xslice.t4ap) v(xslice.t4an) v(source_p) v(source_n)

@@ -80,7 +80,16 @@ def main():
         raise ValueError(f"tone cycles not constant: {cycles}")
     print(f"sfdr_db = {sfdr_db(held['held'], int(cycles[0])):.2f}")
 
-    peak, where = worst_stress(read_wrdata(folder / "sampler_nodes.txt", required=["time"]))
+    saved = read_wrdata(folder / "sampler_nodes.txt", required=["time"])
+    nodes = {name[2:-1] if name.startswith("v(") else name: wave for name, wave in saved.items()}
+    # The operating point leaves the floating top plates anywhere, so stress counts from the third
+    # boosted gate on, when both sides have been sampled.
+    boosted = numpy.flatnonzero(numpy.diff((nodes["gp4"] > numpy.max(nodes["vdd"])).astype(int)) == 1)
+    if boosted.size < 3:
+        raise ValueError("the tap-4 gate was boosted fewer than three times")
+    start = boosted[2]
+    nodes = {name: wave[start:] for name, wave in nodes.items()}
+    peak, where = worst_stress(nodes)
     print(f"worst thin-oxide stress at {where}")
     print(f"stress_max_v = {peak:.3f}")
 

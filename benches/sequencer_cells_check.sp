@@ -1,6 +1,8 @@
 Sequencer as kit cells, two frames against the phase table
 .include $ROOT/build/rtl/pfb_sequencer_cells.spice
-.option method=gear reltol=1e-4
+* KLU, because SPARSE spent 80 ms on each factorization of the kit-cell
+* netlist at ss_cold, where 4 ns took 76 s against 10 s with KLU
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -89,10 +91,10 @@ let c = floor((time - 5n + 1p) / 5n)
 let phase = time - 5n - c * 5n
 let in_phi2 = phase gt 2.5n
 let k = c - 4
-let cyc = k - 16 * floor(k / 16)
+let cycle = k - 16 * floor(k / 16)
 let k1 = k + in_phi2
 let frame1 = floor(k1 / 16)
-let cyc1 = k1 - 16 * frame1
+let cycle1 = k1 - 16 * frame1
 
 * SAMPLE POINTS
 let near0 = abs(phase) lt 5p
@@ -107,17 +109,17 @@ let phi2_samples = inside and (near1 or near25 or near35 or near45)
 let level_samples = inside and (near1 or near35)
 
 let errors = 0
-let count1 = mean(phi1_samples) * length(phi1_samples)
-let count2 = mean(phi2_samples) * length(phi2_samples)
-let count_level = mean(level_samples) * length(level_samples)
-if (count1 ne 144) or (count2 ne 144) or (count_level ne 72)
-  echo "error: sample grid has $&count1 $&count2 $&count_level points"
+let phi1_count = mean(phi1_samples) * length(phi1_samples)
+let phi2_count = mean(phi2_samples) * length(phi2_samples)
+let level_count = mean(level_samples) * length(level_samples)
+if (phi1_count ne 144) or (phi2_count ne 144) or (level_count ne 72)
+  echo "error: sample grid has $&phi1_count $&phi2_count $&level_count points"
   let errors = errors + 1000
 end
 
 * PHI1 ENABLES
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12
-  let expected = (k1 ge 0) and (cyc1 eq $n) and ((frame1 eq 0) or ($n eq 4))
+  let expected = (k1 ge 0) and (cycle1 eq $n) and ((frame1 eq 0) or ($n eq 4))
   let value = v(s$n)
   let wrong = phi1_samples and (((value gt vdd_level / 2) ne expected) or ((value gt 0.2 * vdd_level) and (value lt 0.8 * vdd_level)))
   let misses = mean(wrong) * length(wrong)
@@ -127,9 +129,9 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12
   let errors = errors + misses
 end
 
-let expected_r = (k1 lt 0) or (cyc1 eq 15) or (cyc1 le 11)
-let expected_ro = (k1 ge 0) and (cyc1 eq 13)
-let expected_f1 = (k1 ge 0) and (cyc1 eq 14)
+let expected_r = (k1 lt 0) or (cycle1 eq 15) or (cycle1 le 11)
+let expected_ro = (k1 ge 0) and (cycle1 eq 13)
+let expected_f1 = (k1 ge 0) and (cycle1 eq 14)
 foreach name r ro f1
   let value = v($name)
   let wrong = phi1_samples and (((value gt vdd_level / 2) ne expected_$name) or ((value gt 0.2 * vdd_level) and (value lt 0.8 * vdd_level)))
@@ -141,10 +143,10 @@ foreach name r ro f1
 end
 
 * PHI2 ENABLES AND LEVELS
-let expected_p2 = (k ge 0) and (cyc eq 13)
-let expected_f2 = (k ge 0) and (cyc eq 14)
-let expected_p1 = (k ge 0) and (cyc ge 13 - in_phi2) and (cyc le 15 - in_phi2)
-let expected_valid = (k ge 15) and ((cyc eq 15) or (cyc le 12 - in_phi2))
+let expected_p2 = (k ge 0) and (cycle eq 13)
+let expected_f2 = (k ge 0) and (cycle eq 14)
+let expected_p1 = (k ge 0) and (cycle ge 13 - in_phi2) and (cycle le 15 - in_phi2)
+let expected_valid = (k ge 15) and ((cycle eq 15) or (cycle le 12 - in_phi2))
 let samples_p2 = phi2_samples
 let samples_f2 = phi2_samples
 let samples_p1 = level_samples

@@ -57,10 +57,11 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
+.option method=trap klu
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
-tran 20p 1170n uic
+tran 0.1n 1170n uic
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(toutp) v(toutn) v(out0p) v(out0n) v(valid)

@@ -2,26 +2,27 @@
 .subckt pfb_slice0 VINP VINN GP0 GP4 GP8 GP12 GN0 GN4 GN8 GN12 P1 P2 AP AN BP BN VSS
 
 * SAMPLING SWITCHES
-* 0.25 um a unit: tau of the 40-unit group with 50 ohm source stays under 0.25 ns at ss
-XS0AP  VINP GP0  T0AP  VSS sg13_lv_nmos w=0.25u l=0.13u
-XS4AP  VINP GP4  T4AP  VSS sg13_lv_nmos w=7.25u l=0.13u ng=4
-XS8BP  VINP GP8  T8BP  VSS sg13_lv_nmos w=7.25u l=0.13u ng=4
-XS12BP VINP GP12 T12BP VSS sg13_lv_nmos w=0.25u l=0.13u
-XS0AN  VINN GN0  T0AN  VSS sg13_lv_nmos w=0.25u l=0.13u
-XS4AN  VINN GN4  T4AN  VSS sg13_lv_nmos w=7.25u l=0.13u ng=4
-XS8BN  VINN GN8  T8BN  VSS sg13_lv_nmos w=7.25u l=0.13u ng=4
-XS12BN VINN GN12 T12BN VSS sg13_lv_nmos w=0.25u l=0.13u
+* 0.5 um a unit: the gate is only half up 0.33 ns into the window at ss, so the 29-unit group needs
+* tau near 0.14 ns to reach 0.1 % in the window that is left
+XS0AP  VINP GP0  T0AP  VSS sg13_lv_nmos w=0.5u l=0.13u
+XS4AP  VINP GP4  T4AP  VSS sg13_lv_nmos w=14.5u l=0.13u ng=8
+XS8BP  VINP GP8  T8BP  VSS sg13_lv_nmos w=14.5u l=0.13u ng=8
+XS12BP VINP GP12 T12BP VSS sg13_lv_nmos w=0.5u l=0.13u
+XS0AN  VINN GN0  T0AN  VSS sg13_lv_nmos w=0.5u l=0.13u
+XS4AN  VINN GN4  T4AN  VSS sg13_lv_nmos w=14.5u l=0.13u ng=8
+XS8BN  VINN GN8  T8BN  VSS sg13_lv_nmos w=14.5u l=0.13u ng=8
+XS12BN VINN GN12 T12BN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * GATE LOAD DUMMIES
 * Every tap line carries 40 units of switch, so every tap sees the same VGS and turn-off delay
-XD0P  VINP GP0  VINP VSS sg13_lv_nmos w=9.75u l=0.13u ng=5
-XD4P  VINP GP4  VINP VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XD8P  VINP GP8  VINP VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XD12P VINP GP12 VINP VSS sg13_lv_nmos w=9.75u l=0.13u ng=5
-XD0N  VINN GN0  VINN VSS sg13_lv_nmos w=9.75u l=0.13u ng=5
-XD4N  VINN GN4  VINN VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XD8N  VINN GN8  VINN VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XD12N VINN GN12 VINN VSS sg13_lv_nmos w=9.75u l=0.13u ng=5
+XD0P  VINP GP0  VINP VSS sg13_lv_nmos w=19.5u l=0.13u ng=10
+XD4P  VINP GP4  VINP VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XD8P  VINP GP8  VINP VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XD12P VINP GP12 VINP VSS sg13_lv_nmos w=19.5u l=0.13u ng=10
+XD0N  VINN GN0  VINN VSS sg13_lv_nmos w=19.5u l=0.13u ng=10
+XD4N  VINN GN4  VINN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XD8N  VINN GN8  VINN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XD12N VINN GN12 VINN VSS sg13_lv_nmos w=19.5u l=0.13u ng=10
 
 * SHARING SWITCHES
 * 0.5 um a unit: P1 is still on in P2, F1 and F2, so it sits in every later sharing path

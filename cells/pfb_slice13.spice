@@ -3,24 +3,24 @@
 .subckt pfb_slice13 VINP VINN GP1 GP5 GP9 GN1 GN5 GN9 P1 P2 AP AN BP BN VSS
 
 * SAMPLING SWITCHES
-* 0.25 um a unit, tap 5 split 26 and 11 between the halves
-XS1AP VINP GP1 T1AP VSS sg13_lv_nmos w=1u l=0.13u
-XS5AP VINP GP5 T5AP VSS sg13_lv_nmos w=6.5u l=0.13u ng=4
-XS5BP VINP GP5 T5BP VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XS9BP VINP GP9 T9BP VSS sg13_lv_nmos w=4.75u l=0.13u ng=3
-XS1AN VINN GN1 T1AN VSS sg13_lv_nmos w=1u l=0.13u
-XS5AN VINN GN5 T5AN VSS sg13_lv_nmos w=6.5u l=0.13u ng=4
-XS5BN VINN GN5 T5BN VSS sg13_lv_nmos w=2.75u l=0.13u ng=2
-XS9BN VINN GN9 T9BN VSS sg13_lv_nmos w=4.75u l=0.13u ng=3
+* 0.5 um a unit, tap 5 split 26 and 11 between the halves
+XS1AP VINP GP1 T1AP VSS sg13_lv_nmos w=2u l=0.13u
+XS5AP VINP GP5 T5AP VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XS5BP VINP GP5 T5BP VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XS9BP VINP GP9 T9BP VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
+XS1AN VINN GN1 T1AN VSS sg13_lv_nmos w=2u l=0.13u
+XS5AN VINN GN5 T5AN VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XS5BN VINN GN5 T5BN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XS9BN VINN GN9 T9BN VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
 
 * GATE LOAD DUMMIES
 * Every tap line carries 40 units of switch
-XD1P VINP GP1 VINP VSS sg13_lv_nmos w=9u l=0.13u ng=5
-XD5P VINP GP5 VINP VSS sg13_lv_nmos w=0.75u l=0.13u
-XD9P VINP GP9 VINP VSS sg13_lv_nmos w=5.25u l=0.13u ng=3
-XD1N VINN GN1 VINN VSS sg13_lv_nmos w=9u l=0.13u ng=5
-XD5N VINN GN5 VINN VSS sg13_lv_nmos w=0.75u l=0.13u
-XD9N VINN GN9 VINN VSS sg13_lv_nmos w=5.25u l=0.13u ng=3
+XD1P VINP GP1 VINP VSS sg13_lv_nmos w=18u l=0.13u ng=9
+XD5P VINP GP5 VINP VSS sg13_lv_nmos w=1.5u l=0.13u
+XD9P VINP GP9 VINP VSS sg13_lv_nmos w=10.5u l=0.13u ng=6
+XD1N VINN GN1 VINN VSS sg13_lv_nmos w=18u l=0.13u ng=9
+XD5N VINN GN5 VINN VSS sg13_lv_nmos w=1.5u l=0.13u
+XD9N VINN GN9 VINN VSS sg13_lv_nmos w=10.5u l=0.13u ng=6
 
 * SHARING SWITCHES
 * 0.5 um a unit

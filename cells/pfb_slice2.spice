@@ -2,22 +2,22 @@
 .subckt pfb_slice2 VINP VINN GP2 GP6 GP10 GN2 GN6 GN10 P1 P2 AP AN BP BN VSS
 
 * SAMPLING SWITCHES
-* 0.25 um a unit, tap 6 split 20 and 20 between the halves
-XS2AP  VINP GP2  T2AP  VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-XS6AP  VINP GP6  T6AP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XS6BP  VINP GP6  T6BP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XS10BP VINP GP10 T10BP VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-XS2AN  VINN GN2  T2AN  VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-XS6AN  VINN GN6  T6AN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XS6BN  VINN GN6  T6BN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XS10BN VINN GN10 T10BN VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+* 0.5 um a unit, tap 6 split 20 and 20 between the halves
+XS2AP  VINP GP2  T2AP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS6AP  VINP GP6  T6AP  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XS6BP  VINP GP6  T6BP  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XS10BP VINP GP10 T10BP VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS2AN  VINN GN2  T2AN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XS6AN  VINN GN6  T6AN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XS6BN  VINN GN6  T6BN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XS10BN VINN GN10 T10BN VSS sg13_lv_nmos w=5u l=0.13u ng=3
 
 * GATE LOAD DUMMIES
 * Tap 6 is the 40-unit reference and needs none
-XD2P  VINP GP2  VINP VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
-XD10P VINP GP10 VINP VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
-XD2N  VINN GN2  VINN VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
-XD10N VINN GN10 VINN VSS sg13_lv_nmos w=7.5u l=0.13u ng=4
+XD2P  VINP GP2  VINP VSS sg13_lv_nmos w=15u l=0.13u ng=8
+XD10P VINP GP10 VINP VSS sg13_lv_nmos w=15u l=0.13u ng=8
+XD2N  VINN GN2  VINN VSS sg13_lv_nmos w=15u l=0.13u ng=8
+XD10N VINN GN10 VINN VSS sg13_lv_nmos w=15u l=0.13u ng=8
 
 * SHARING SWITCHES
 * 0.5 um a unit

@@ -45,24 +45,29 @@ def _check_reading(reading, frame):
             raise ValueError(f"frame {frame}: {name} is {value}")
 
 
-def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):
-    """Centre gains, spread and isolation of the four channels from tone pairs.
+def sampling_phase(readings, schedule):
+    """Phase (radians at fs/4) of the real sampling instant against the nominal one.
 
-    phase_fs4 and phase_fs2 are the offsets (radians) of the real sampling
-    instant against the nominal one.
+    It is read from the two fs/4 tone pairs, whose nominal phases are 0 and 90
+    degrees. Where the two pairs do not agree (I and Q no longer a quadrature
+    pair) or the lag is beyond 30 degrees (1.7 ns, far more than any sampling
+    delay), the nominal phase 0 is returned and the projections of
+    centre_figures show the fault.
     """
+    parts = _tone_parts(readings, schedule, 1.0)
+    rotated = [complex(parts[("fs4", phase)]["I"], parts[("fs4", phase)]["Q"]) *
+               cmath.exp(-1j * math.radians(phase)) for phase in (0.0, 90.0)]
+    total = rotated[0] + rotated[1]
+    if abs(total) <= 0.5 * (abs(rotated[0]) + abs(rotated[1])):
+        return 0.0
+    phase = cmath.phase(total)
+    return phase if abs(phase) <= math.radians(30) else 0.0
+
+
+def _tone_parts(readings, schedule, amplitude):
+    """Tone-dependent part of every output for each tone pair, over 2 amplitude."""
     if len(readings) != len(schedule):
         raise ValueError(f"{len(readings)} readings for {len(schedule)} scheduled frames")
-    if not (math.isfinite(amplitude) and amplitude > 0):
-        raise ValueError(f"amplitude {amplitude} must be positive")
-    if not (math.isfinite(phase_fs4) and math.isfinite(phase_fs2)):
-        raise ValueError("phase offsets must be finite")
-    # Dividing by cos(phase_fs2) is only sound near the peak; beyond 60 degrees
-    # the bench has lost the fs/2 phase and the figure would be noise.
-    if math.cos(phase_fs2) < 0.5:
-        raise ValueError(f"fs/2 phase offset {phase_fs2:.3f} rad is too far from the peak")
-
-    # PAIR TONES
     pairs = {}
     for frame, (reading, entry) in enumerate(zip(readings, schedule)):
         _check_reading(reading, frame)
@@ -81,9 +86,27 @@ def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):
         if tone not in pairs:
             raise ValueError(f"schedule has no {tone} pair")
 
-    tone_part = {tone: {name: (frames[1][name] - frames[-1][name]) / (2 * amplitude)
-                        for name in OUTPUTS}
-                 for tone, frames in pairs.items()}
+    return {tone: {name: (frames[1][name] - frames[-1][name]) / (2 * amplitude)
+                   for name in OUTPUTS}
+            for tone, frames in pairs.items()}
+
+
+def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):
+    """Centre gains, spread and isolation of the four channels from tone pairs.
+
+    phase_fs4 and phase_fs2 are the offsets (radians) of the real sampling
+    instant against the nominal one.
+    """
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise ValueError(f"amplitude {amplitude} must be positive")
+    if not (math.isfinite(phase_fs4) and math.isfinite(phase_fs2)):
+        raise ValueError("phase offsets must be finite")
+    # Dividing by cos(phase_fs2) is only sound near the peak; beyond 60 degrees
+    # the bench has lost the fs/2 phase and the figure would be noise.
+    if math.cos(phase_fs2) < 0.5:
+        raise ValueError(f"fs/2 phase offset {phase_fs2:.3f} rad is too far from the peak")
+
+    tone_part = _tone_parts(readings, schedule, amplitude)
 
     # GAINS
     def projection(phase_deg):

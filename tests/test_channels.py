@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from iwaku.channels import centre_figures, decibels
+from iwaku.channels import centre_figures, decibels, sampling_phase
 
 SCHEDULE = [("warmup",), ("dc", 1), ("dc", -1), ("fs4", 0, 1), ("fs4", 0, -1),
             ("fs4", 90, 1), ("fs4", 90, -1), ("fs2", 1), ("fs2", -1)]
@@ -118,3 +118,39 @@ def test_bad_input_fails():
         centre_figures(good, SCHEDULE, 0.0, 0.0, 0.0)
     with pytest.raises(ValueError, match="peak"):
         centre_figures(good, SCHEDULE, AMPLITUDE, 0.0, 1.2)
+
+
+def test_sampling_phase_from_the_fs4_pairs():
+    gains = {"0": 0.8, "1I": 0.8, "1Q": 0.8, "2": 0.8}
+    assert sampling_phase(readings(gains, 0.3), SCHEDULE) == pytest.approx(0.3)
+    assert sampling_phase(readings(gains, -0.2), SCHEDULE) == pytest.approx(-0.2)
+
+    # unequal I and Q gains still give the phase of their mean
+    uneven = {"0": 0.8, "1I": 0.9, "1Q": 0.7, "2": 0.8}
+    assert sampling_phase(readings(uneven, 0.0), SCHEDULE) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sampling_phase_of_a_broken_quadrature_is_nominal():
+    inverted_q = {"0": 0.8, "1I": 0.8, "1Q": -0.8, "2": 0.8}
+    assert sampling_phase(readings(inverted_q, 0.3), SCHEDULE) == 0.0
+    dead_q = {"0": 0.8, "1I": 0.8, "1Q": 0.0, "2": 0.8}
+    phase = sampling_phase(readings(dead_q, 0.0), SCHEDULE)
+    figures = centre_figures(readings(dead_q, 0.0), SCHEDULE, AMPLITUDE, phase, 2 * phase)
+    assert figures["ch1_gain_db"] < -60
+
+
+def test_sampling_phase_needs_both_fs4_pairs():
+    gains = {"0": 0.8, "1I": 0.8, "1Q": 0.8, "2": 0.8}
+    with pytest.raises(ValueError):
+        sampling_phase(readings(gains)[:5], SCHEDULE[:5])
+
+
+def test_sampling_phase_of_swapped_i_and_q_is_nominal():
+    gains = {"0": 0.8, "1I": 0.8, "1Q": 0.8, "2": 0.8}
+    frames = readings(gains, 0.1)
+    for frame in frames:
+        frame["I"], frame["Q"] = frame["Q"], frame["I"]
+    phase = sampling_phase(frames, SCHEDULE)
+    assert phase == 0.0
+    figures = centre_figures(frames, SCHEDULE, AMPLITUDE, phase, 2 * phase)
+    assert figures["gains"]["1I"] < 0.2

@@ -1,0 +1,83 @@
+* boost: P1 and P2 kicked line drivers on their switch gates, windows from the clock generator
+
+.param vcm=0.4 signal=0.6
+
+* SUPPLIES
+VDD  vdd  0 {vdd}
+VCM  vcm0 0 {vcm}
+RCM  vcm0 vcm 5
+* decoupling as in pfb_top
+XCVCM vcm 0 cap_cmim w=40u l=40u m=4
+
+* CLOCK
+VCK ck0 0 PULSE(0 {vdd} 0.95n 100p 100p 2.4n 5n)
+RCK ck0 clk 50
+XCLK clk phi1 phi2 vdd 0 pfb_clkgen
+* gates of the 26 bootstrap generators and the R, RO and F1 drivers
+XG1N 0 phi1 0 0 sg13_lv_nmos w=6u l=0.13u m=56
+XG1P vdd phi1 vdd vdd sg13_lv_pmos w=6u l=0.13u m=56
+* gates of the F2 and O drivers
+XG2N 0 phi2 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=2
+XG2P vdd phi2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=2
+* wire and sequencer clock pins, estimates
+CWPHI1 phi1 0 50f
+CWPHI2 phi2 0 50f
+
+* ENABLES
+* P1 rises just after phi2 opens in cycle 2 and falls three cycles later, P2 is set after phi1 opens
+* in cycle 4 for the phi2 window of that cycle
+VEN1 en1s 0 PWL(0 0 14.05n 0 14.15n {vdd} 29.05n {vdd} 29.15n 0)
+REN1 en1s en1 50
+VEN2 en2s 0 PWL(0 0 21.55n 0 21.65n {vdd} 26.55n {vdd} 26.65n 0)
+REN2 en2s en2 50
+
+* DRIVERS
+* Boost capacitors and line wire estimates as in pfb_top
+XDP1 en1 vdd p1l p1k vcm vdd 0 pfb_boostdrv
+XCBP1 p1l p1k cap_cmim w=29.5u l=29.5u
+CWP1L p1l 0 60f
+XDP2 en2 phi2 p2l p2k vcm vdd 0 pfb_boostdrv
+XCBP2 p2l p2k cap_cmim w=25.0u l=25.0u
+CWP2L p2l 0 40f
+
+* SWITCH CHANNELS
+* One source a line, so that one line's edges do not reach the other through a shared channel node
+VSIG sig0 0 {signal}
+RSIG1 sig0 sig1 50
+RSIG2 sig0 sig2 50
+
+* P1 LOAD
+* Sharing switches of pfb_slice0, pfb_slice13 (twice) and pfb_slice2, both sides, one instance a finger
+* geometry (240 um in all)
+XP1A sig1 p1l sig1 0 sg13_lv_nmos w=0.5u l=0.13u m=4
+XP1B sig1 p1l sig1 0 sg13_lv_nmos w=14.5u l=0.13u ng=8 m=4
+XP1C sig1 p1l sig1 0 sg13_lv_nmos w=2u l=0.13u m=4
+XP1D sig1 p1l sig1 0 sg13_lv_nmos w=13u l=0.13u ng=7 m=4
+XP1E sig1 p1l sig1 0 sg13_lv_nmos w=5.5u l=0.13u ng=3 m=4
+XP1F sig1 p1l sig1 0 sg13_lv_nmos w=9.5u l=0.13u ng=5 m=4
+XP1G sig1 p1l sig1 0 sg13_lv_nmos w=5u l=0.13u ng=3 m=4
+XP1H sig1 p1l sig1 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=4
+
+* P2 LOAD
+* Half bridges of the four slices, both sides (160 um)
+XP2A sig2 p2l sig2 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=8
+
+* SAVED NODES
+* The threshold is the model's own vth at VS = 0.6 V and VB = 0, which does not move with the gate.
+* XP1A has the narrowest finger on P1, and so the highest threshold there.
+.save v(phi1) v(phi2) v(en1) v(en2) v(vdd) v(vcm) v(sig1) v(sig2)
++ v(p1l) v(p1k) v(p2l) v(p2k)
++ @n.xp1a.nsg13_lv_nmos[vth] @n.xp2a.nsg13_lv_nmos[vth]
++ v(xdp1.onb) v(xdp1.nx) v(xdp1.on) v(xdp1.dl1) v(xdp1.dl2) v(xdp1.dlb) v(xdp1.dl) v(xdp1.pub) v(xdp1.px)
++ v(xdp1.pdb) v(xdp1.pud) v(xdp1.kgb) v(xdp1.kx) v(xdp1.ky) v(xdp1.kg)
++ v(xdp2.onb) v(xdp2.nx) v(xdp2.on) v(xdp2.dl1) v(xdp2.dl2) v(xdp2.dlb) v(xdp2.dl) v(xdp2.pub) v(xdp2.px)
++ v(xdp2.pdb) v(xdp2.pud) v(xdp2.kgb) v(xdp2.kx) v(xdp2.ky) v(xdp2.kg)
+
+.control
+set num_threads=1
+tran 5p 32n
+set wr_singlescale
+set wr_vecnames
+wrdata boost.dat allv
+.endc
+.end
