@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 RTL = rtl/pfb_sequencer.sv
 BUILD = build/rtl
 
-.PHONY: all build test pytest signoff pending demo clean
+.PHONY: all build test pytest signoff pending demo deps clean
 
 all: build
 
@@ -25,7 +25,10 @@ $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/pfb_sequencer_cosim.sv $(RTL)
 
 # TESTS AND SIGN-OFF
-test: build pytest signoff pending
+test: build
+	$(PYTHON) -m pytest tests -q
+	status=0; signoff run signoff/iwaku.toml || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest tests -q
@@ -39,9 +42,12 @@ pending:
 
 # MAIN JOB
 # The whole circuit at one corner over nine frames, with the four outputs plotted
-demo: build
+demo: build deps
 	signoff sim signoff/iwaku.toml channels --corner $(CORNER)
 	$(PYTHON) benches/plot_outputs.py build/signoff/iwaku.sim.channels/spec/channels/$(CORNER)/channels.dat build/outputs_$(CORNER).png
+
+deps:
+	$(PYTHON) -m pip install --quiet numpy matplotlib
 
 clean:
 	rm -rf build

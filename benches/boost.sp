@@ -62,6 +62,8 @@ XP1H sig1 p1l sig1 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=4
 * Half bridges of the four slices, both sides (160 um)
 XP2A sig2 p2l sig2 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=8
 
+.option method=gear
+
 * SAVED NODES
 * The threshold is the model's own vth at VS = 0.6 V and VB = 0, which does not move with the gate.
 * XP1A has the narrowest finger on P1, and so the highest threshold there.

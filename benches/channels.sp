@@ -60,7 +60,7 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
-.option method=trap klu reltol=1e-2
+.option method=gear klu reltol=1e-2
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)

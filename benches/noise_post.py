@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iwaku.charge import BOLTZMANN, frame_network
 
 C_UNIT = 25e-15
-C_LOAD = 200e-15
 COUNTED = ("S", "R", "RO", "P2", "F1", "F2")
 
 # first member of each join, against the .noise run that measured it
@@ -40,16 +39,15 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     variance = measured((run / "run.log").read_text())
 
-    # PARASITICS FROM THE RESET NOISE
-    # a lone reset leaves kT/C on its node, so these runs also size the bus and output nodes
+    # NODE CAPACITANCES FROM THE RESET NOISE
+    # a lone reset leaves kT/C on its node, so these runs also size the bus and the output node (ADC load
+    # and parasitics) at this corner
     bus = [variance[f"R{m}{half}"] for m in range(4) for half in "AB"]
     c_bus = BOLTZMANN * kelvin / (sum(bus) / len(bus))
     out = [variance[f"RO{name}"] for name in OUTPUT_NODES.values()]
-    c_out = BOLTZMANN * kelvin / (sum(out) / len(out)) - C_LOAD
-    if c_out < 0:
-        raise SystemExit(f"noise: output reset noise implies a node below the 200 fF load ({c_out * 1e15:.1f} fF)")
+    c_node = BOLTZMANN * kelvin / (sum(out) / len(out))
 
-    network, steps, outputs = frame_network(C_UNIT, c_bus, c_out, C_LOAD)
+    network, steps, outputs = frame_network(C_UNIT, c_bus, 0.0, c_node)
 
     # VARIANCES, DIFFERENTIAL
     # A node run gives one side, so twice that is differential. A join run gives the difference across
@@ -73,7 +71,7 @@ def main():
     # O OPENING
     # The ADC's own sampling, left out of the row. The output keeps its share of the difference across O.
     pair = 60 * C_UNIT + 2 * c_bus
-    share = (pair / (pair + c_out + C_LOAD)) ** 2
+    share = (pair / (pair + c_node)) ** 2
     with_o = {name: counted[name] + 2 * share * variance[f"O{name}"] for name in counted}
 
     def channels(table):
@@ -82,7 +80,7 @@ def main():
     for name, value in channels(counted).items():
         print(f"noise_ch{name}_uvrms = {math.sqrt(value) * 1e6:.2f}")
     print(f"bus_parasitic_ff = {c_bus * 1e15:.2f}")
-    print(f"output_parasitic_ff = {c_out * 1e15:.2f}")
+    print(f"output_node_ff = {c_node * 1e15:.2f}")
     print(f"noise_with_o_uvrms = {math.sqrt(max(channels(with_o).values())) * 1e6:.2f}")
     print(f"noise_uvrms = {math.sqrt(max(channels(counted).values())) * 1e6:.2f}")
 

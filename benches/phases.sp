@@ -44,7 +44,7 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
-.option method=trap klu
+.option method=gear klu reltol=1e-2
 .control
 set num_threads=1
 save v(xdut.phi1) v(xdut.phi2) v(xdut.se0) v(xdut.se4) v(xdut.se12) v(xdut.re) v(xdut.p1e) v(xdut.roe) v(xdut.p2e) v(xdut.f1e) v(xdut.f2e) v(valid) v(xdut.gp0) v(xdut.gp12) v(xdut.rl) v(xdut.p1l) v(xdut.p2l) v(xdut.f1l) v(xdut.f2l) v(xdut.ol) v(xdut.rol)

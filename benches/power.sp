@@ -48,7 +48,7 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
-.option method=trap klu
+.option method=gear klu reltol=1e-2
 .control
 set num_threads=1
 save i(vdd) i(vddh) i(vcm) v(vdd) v(vddh) v(vcm0)

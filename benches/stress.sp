@@ -51,7 +51,7 @@ CTP toutp 0 5p
 CTN toutn 0 5p
 
 * SOLVER
-.option klu
+.option method=gear klu
 
 * SAVED NODES
 * Every net on a MOS terminal. After a cell change, 'SIGNOFF_DIR=<run folder> python3

@@ -57,7 +57,7 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 CTP toutp 0 5p
 CTN toutn 0 5p
 
-.option method=trap klu
+.option method=gear klu reltol=1e-2
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)

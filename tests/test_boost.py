@@ -83,9 +83,6 @@ def test_driver_and_switch_stress_at_ff_hot(pair):
 
 
 # WHOLE CIRCUIT
-@pytest.mark.xfail(raises=RequirementMissed, strict=True,
-                   reason="thin_max_v 1.767 V at ff_hot, xdut.xclk.xg17 vds, F1 of the clock generator at -0.43 V "
-                          "(doc/notes/clkgen_feedback_undershoot.md)")
 def test_thin_oxide_stress_at_ff_hot():
     stress = figures("stress", "ff_hot")
     require(stress["thin_max_v"] <= THIN_OXIDE_LIMIT, stress["thin_worst"])
