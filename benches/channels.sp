@@ -1,6 +1,6 @@
 * channels: whole circuit, four centre tones and their inverses, one transient
 .include $ROOT/cells/pfb_top.spice
-.include $ROOT/benches/pfb_sequencer_cosim.spice
+.include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
 .param fs=200e6 amp=0.2 vcm=0.4
 .func edge(x) {min(max(x/1n, 0), 1)}

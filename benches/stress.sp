@@ -129,11 +129,13 @@ CTN toutn 0 5p
 + v(xdut.xs1.t5bp) v(xdut.xs1.t9bn) v(xdut.xs1.t9bp) v(xdut.xs2.t10bn) v(xdut.xs2.t10bp) v(xdut.xs2.t2an) v(xdut.xs2.t2ap) v(xdut.xs2.t6an)
 + v(xdut.xs2.t6ap) v(xdut.xs2.t6bn) v(xdut.xs2.t6bp) v(xdut.xs3.t1an) v(xdut.xs3.t1ap) v(xdut.xs3.t5an) v(xdut.xs3.t5ap) v(xdut.xs3.t5bn)
 + v(xdut.xs3.t5bp) v(xdut.xs3.t9bn) v(xdut.xs3.t9bp) v(xdut.xtb.ref) v(xdut.xtb.rx) v(xdut.xtm.ch0b) v(xdut.xtm.ch1b) v(xdut.xtm.enl)
-+ v(xdut.xtm.gh0) v(xdut.xtm.gh0b) v(xdut.xtm.gh1) v(xdut.xtm.gh1b) v(xdut.xtm.gh2) v(xdut.xtm.gh2b) v(xdut.xtm.gh3) v(xdut.xtm.gh3b)
-+ v(xdut.xtm.sl0) v(xdut.xtm.sl0b) v(xdut.xtm.sl1) v(xdut.xtm.sl1b) v(xdut.xtm.sl2) v(xdut.xtm.sl2b) v(xdut.xtm.sl3) v(xdut.xtm.sl3b)
-+ v(xdut.xtm.xsel0.n1) v(xdut.xtm.xsel0.n2) v(xdut.xtm.xsel1.n1) v(xdut.xtm.xsel1.n2) v(xdut.xtm.xsel2.n1) v(xdut.xtm.xsel2.n2) v(xdut.xtm.xsel3.n1) v(xdut.xtm.xsel3.n2)
-+ v(xdut.z0an) v(xdut.z0ap) v(xdut.z0bn) v(xdut.z0bp) v(xdut.z1an) v(xdut.z1ap) v(xdut.z1bn) v(xdut.z1bp)
-+ v(xdut.z2an) v(xdut.z2ap) v(xdut.z2bn) v(xdut.z2bp) v(xdut.z3an) v(xdut.z3ap) v(xdut.z3bn) v(xdut.z3bp)
++ v(xdut.xtm.ens) v(xdut.xtm.ensb) v(xdut.xtm.gh0) v(xdut.xtm.gh0b) v(xdut.xtm.gh1) v(xdut.xtm.gh1b) v(xdut.xtm.gh2) v(xdut.xtm.gh2b)
++ v(xdut.xtm.gh3) v(xdut.xtm.gh3b) v(xdut.xtm.sl0) v(xdut.xtm.sl0b) v(xdut.xtm.sl1) v(xdut.xtm.sl1b) v(xdut.xtm.sl2) v(xdut.xtm.sl2b)
++ v(xdut.xtm.sl3) v(xdut.xtm.sl3b) v(xdut.xtm.sn0) v(xdut.xtm.sn1) v(xdut.xtm.sn2) v(xdut.xtm.sn3) v(xdut.xtm.xov0.a) v(xdut.xtm.xov1.a)
++ v(xdut.xtm.xov2.a) v(xdut.xtm.xov3.a) v(xdut.xtm.xove.a) v(xdut.xtm.xsel0.n1) v(xdut.xtm.xsel0.n2) v(xdut.xtm.xsel1.n1) v(xdut.xtm.xsel1.n2) v(xdut.xtm.xsel2.n1)
++ v(xdut.xtm.xsel2.n2) v(xdut.xtm.xsel3.n1) v(xdut.xtm.xsel3.n2) v(xdut.z0an) v(xdut.z0ap) v(xdut.z0bn) v(xdut.z0bp) v(xdut.z1an)
++ v(xdut.z1ap) v(xdut.z1bn) v(xdut.z1bp) v(xdut.z2an) v(xdut.z2ap) v(xdut.z2bn) v(xdut.z2bp) v(xdut.z3an)
++ v(xdut.z3ap) v(xdut.z3bn) v(xdut.z3bp)
 
 .control
 set num_threads=1

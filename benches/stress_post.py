@@ -202,6 +202,7 @@ def main():
         "thick_worst": thick,
         "devices": len(devices),
         "thin_highest": [case for case in worst if case["model"] in THIN_OXIDE][:20],
+        "thick_highest": [case for case in worst if case["model"] in THICK_OXIDE][:20],
     }
     (run / "stress.json").write_text(json.dumps(figures, indent=1))
 

@@ -1,6 +1,6 @@
 * testmode: whole circuit in test mode, one tap a frame through the test path, then the zero reading
 .include $ROOT/cells/pfb_top.spice
-.include $ROOT/benches/pfb_sequencer_cosim.spice
+.include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
 .param vcm=0.4 vin=0.4
 

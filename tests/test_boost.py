@@ -89,8 +89,8 @@ def test_thin_oxide_stress_at_ff_hot():
 
 
 @pytest.mark.xfail(raises=RequirementMissed, strict=True,
-                   reason="thick_max_v 4.059 V at ff_hot, xdut.xtm.xlse.xp1 vds, level shifter output at -0.43 V "
-                          "(doc/notes/testmux_shifter_undershoot.md)")
+                   reason="thick_max_v 3.791 V at ff_hot, xdut.xtm.xls0.xn1 vds as TEST_EN rises, GH0B lifted "
+                          "to 3.76 V (doc/notes/testmux_shifter_overshoot.md)")
 def test_thick_oxide_stress_at_ff_hot():
     stress = figures("stress", "ff_hot")
     require(stress["thick_max_v"] <= THICK_OXIDE_LIMIT + RAIL_ALLOWANCE, stress["thick_worst"])

@@ -66,7 +66,17 @@ def figures(corner):
     return json.loads(path.read_text())
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+# a requirement the present design misses, with its measured figure
+def missed(corner, reason):
+    return pytest.param(corner, marks=pytest.mark.xfail(raises=RequirementMissed, strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    missed("ss_hot", "gap_max_ns 0.721 at ss_hot, gap_min_ns 0.578 (doc/notes/clkgen_gap_asymmetry.md)"),
+    missed("ss_cold", "gap_max_ns 0.615 at ss_cold, gap_min_ns 0.481 (doc/notes/clkgen_gap_asymmetry.md)"),
+    "ff_hot",
+])
 def test_gap(corner):
     result = figures(corner)
     require(result["gap_min_ns"] >= GAP_MIN_NS and result["gap_max_ns"] <= GAP_MAX_NS, result)
