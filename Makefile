@@ -26,8 +26,8 @@ $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 
 # TESTS AND SIGN-OFF
 test: build
-	$(PYTHON) -m pytest tests -q
-	status=0; signoff run signoff/iwaku.toml || status=$$?; \
+	status=0; $(PYTHON) -m pytest tests -q || status=$$?; \
+	signoff run signoff/iwaku.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:

@@ -61,7 +61,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
-tran 0.1n 1170n uic
+tran 0.1n 1200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(toutp) v(toutn) v(out0p) v(out0n) v(valid)

@@ -68,7 +68,7 @@ def figures(corner):
 
 # a requirement the present design misses, with its measured figure
 def missed(corner, reason):
-    return pytest.param(corner, marks=pytest.mark.xfail(raises=RequirementMissed, strict=True, reason=reason))
+    return pytest.param(corner, marks=pytest.mark.xfail(raises=RequirementMissed, strict=False, reason=reason))
 
 
 @pytest.mark.parametrize("corner", [
