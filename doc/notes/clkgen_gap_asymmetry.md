@@ -9,11 +9,11 @@ With L = 0.28 um in the gap delay, the phases bench still finds the gap above 0.
 | ss_cold | 0.48 ns | 0.62 ns |
 | ff_hot | 0.30 ns | 0.36 ns |
 
-These figures move by up to 60 ps between method=trap and method=gear at the deck's reltol of 1e-2, so the margins at ff_hot and ss_cold are within that noise.
+These figures depend on the solver settings by more than the margins at ff_hot and ss_cold. At ss_hot the longer gap is 0.72 ns with the deck's method=gear and reltol=1e-2, 0.66 ns with method=trap at the same reltol, and 0.65 ns with method=gear at the default reltol of 1e-3 (18.6 minutes against 5.9).
 
 ## Cause
 
-The delay chains take their input from A1 and A2, ahead of the output buffers. PHI1 drives the 26 bootstrap generators and three line drivers, PHI2 only three drivers, so the PHI1 buffer is the slower one. Its delay adds to the gap after phi2 and comes off the gap after phi1. The difference grows with gate delay, so the spread across the corners (2.4 from the shorter gap at ff_hot to the longer at ss_hot) is larger than the factor of two that the 0.3 to 0.6 ns window allows.
+The delay chains take their input from A1 and A2, ahead of the output buffers. PHI1 drives the 26 bootstrap generators and three line drivers, PHI2 only three drivers, so the PHI1 buffer is the slower one. Its delay adds to the gap after phi2 and comes off the gap after phi1. The difference grows with gate delay, so the spread across the corners (2.2 to 2.4 from the shorter gap at ff_hot to the longer at ss_hot) is larger than the factor of two that the 0.3 to 0.6 ns window allows.
 
 ## Fix
 
