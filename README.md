@@ -24,7 +24,38 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function: smallest centre gain | -3 to 0 dB | -1.951 | -1.875 | -1.854 | -2.038 | met |
+| gain_match: spread of the four centre gains | 0.5 dB | 0.018 | 0.024 | 0.024 | 0.018 | met |
+| isolation: channel-1 tone, other channels lower by | 30 dB | 65.0 | 65.3 | 65.5 | 64.5 | met |
+| sfdr: sampling, 0.8 Vpp near fs/2, 200 MHz | 62 dB | 88.0 | 83.4 | 83.8 | 86.8 | met |
+| sfdr_250mhz (stretch) | 62 dB | 87.4 | 82.0 | 82.6 | 84.3 | met |
+| noise: worst channel, differential, without O | 300 uVrms | | 199 | | 222 | met |
+| coefficients: test mode, share of 40/240 | 3 % | 1.04 | 1.01 | 0.87 | 6.87 | open at ff_hot |
+| power: test buffer off | 4 mW | 1.88 | | | | met |
+| sidelobe (model, mismatch), stretch 45 dB | 38 dB | | | | | open: window bench not built |
+| model_agreement: channel-1 gain | 0.5 dB | | | | | open: model not built |
+| logic_bench, logic_reset | 0 | | | | | open: logic bench not built |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns | | | | | open: flow not built |
+
+The centre gains of the four channels at tt are -1.934 dB (DC), -1.942 dB (I), -1.933 dB (Q) and -1.951 dB (fs/2). With the O opening counted, the noise is 372 uVrms at ss_hot and 416 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
+
+Every figure above is from the schematic (no block is drawn yet) and comes from the CI run described under "Run times", `signoff run signoff/iwaku.toml` on a clean clone. The side-lobe, model agreement, logic bench and flow rows have no bench yet and are open in signoff/pending, with every other item not met or not built.
+
+## Changes from the plan
+
+- Sampling switches are 0.5 um a unit, not 0.25 um. The bootstrapped gate is only half up 0.33 ns into the window at ss, so the smaller switch left 0.16 % of tracking residue (doc/notes/sampling_switch_width.md).
+- The whole-circuit decks run the sequencer as its synthesized kit-cell netlist, not through d_cosim. Icarus cannot follow ngspice back over a rejected time step, which the CI-length runs need (doc/notes/cosim_time_reversal.md). The d_cosim view has its own check in pytest.
+- The kicked line driver times its kick from the line itself, so one cell serves every line load. Its boost capacitor sits in pfb_top, sized per line.
+- The clock generator's gap chain uses L = 0.28 um, and the feedback input of each NOR sits at the supply end (doc/notes/clkgen_gap.md, doc/notes/clkgen_feedback_undershoot.md).
+- The test mux level shifters get an overlapped drive (doc/notes/testmux_shifter_overlap.md).
+
+## Run times
+
+The CI run on a clean clone with an empty HOME (`bash .ci/run`, 8 cores) took 3885 s: 17 minutes of pytest (the phases, boost and stress runs among them) and 47.5 minutes of `signoff run`, whose longest benches are the whole-circuit testmode runs (1200 ns each). One whole-circuit frame (80 ns, kit-cell sequencer, gear with reltol 1e-2 and KLU) took 235 s at tt, 216 s at ss_cold and 223 s at ff_hot in that run's channels bench (nine frames in 35.2, 32.4 and 33.5 minutes, four corners in parallel).
+
+That run ended SIGNOFF FAIL on one item that was not yet listed, the coefficients row at ff_hot (6.87 %). It is now in signoff/pending with its figures. The run was not repeated after that change.
 
 ## Commands
 
@@ -36,7 +67,7 @@ The tests, as CI runs them (build from source, pytest, the whole sign-off run, t
 
     make test
 
-The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog and Yosys with read_slang. .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
