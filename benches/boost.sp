@@ -24,11 +24,11 @@ CWPHI1 phi1 0 50f
 CWPHI2 phi2 0 50f
 
 * ENABLES
-* P1 rises just after phi2 opens in cycle 2 and falls three cycles later, P2 is set after phi1 opens
-* in cycle 4 for the phi2 window of that cycle
+* P1 rises just after phi2 opens in cycle 2 and falls three cycles later, P2 rises with it and falls a
+* cycle later, as in cycles 12 to 15 of a frame
 VEN1 en1s 0 PWL(0 0 14.05n 0 14.15n {vdd} 29.05n {vdd} 29.15n 0)
 REN1 en1s en1 50
-VEN2 en2s 0 PWL(0 0 21.55n 0 21.65n {vdd} 26.55n {vdd} 26.65n 0)
+VEN2 en2s 0 PWL(0 0 14.05n 0 14.15n {vdd} 19.05n {vdd} 19.15n 0)
 REN2 en2s en2 50
 
 * DRIVERS
@@ -36,7 +36,7 @@ REN2 en2s en2 50
 XDP1 en1 vdd p1l p1k vcm vdd 0 pfb_boostdrv
 XCBP1 p1l p1k cap_cmim w=29.5u l=29.5u
 CWP1L p1l 0 60f
-XDP2 en2 phi2 p2l p2k vcm vdd 0 pfb_boostdrv
+XDP2 en2 vdd p2l p2k vcm vdd 0 pfb_boostdrv
 XCBP2 p2l p2k cap_cmim w=25.0u l=25.0u
 CWP2L p2l 0 40f
 

@@ -14,12 +14,12 @@ from stress_post import PAIRS, describe, mos_devices, node_waves, worst_cases
 START = 10e-9           # clock generator settled
 HIGH_SHARE = 0.9
 
-# P1 is a level and opens with its enable. P2 opens with phi2 while its enable is high.
+# P1 and P2 are levels and open with their enables.
 LINES = {
     "p1": {"line": "p1l", "driver": "xdp1", "channel": "sig1", "reference": "xp1a",
            "enable": "en1", "window": None},
     "p2": {"line": "p2l", "driver": "xdp2", "channel": "sig2", "reference": "xp2a",
-           "enable": "en2", "window": "phi2"},
+           "enable": "en2", "window": None},
 }
 
 

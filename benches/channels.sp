@@ -1,4 +1,4 @@
-* channels: whole circuit, four centre tones and their inverses, one transient
+* channels: whole circuit from a ramped start-up, a zero frame and four centre tones in three frames
 .include $ROOT/cells/pfb_top.spice
 .include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
@@ -7,10 +7,12 @@
 .func frame(t0) {edge(time-t0+0.5n) - edge(time-t0-79.5n)}
 
 * SUPPLIES
-VDD  vdd  0 {vdd}
-VDDH vddh 0 {vddh}
-VCM  vcm0 0 {vcm}
+* Ramped from zero, with the unit groups at their power-up levels
+VDD  vdd  0 PWL(0 0 1.5n {vdd})
+VDDH vddh 0 PWL(0 0 1.5n {vddh})
+VCM  vcm0 0 PWL(0 0 1.5n {vcm})
 RCM  vcm0 vcm 5
+.include $ROOT/benches/unit_levels.inc
 
 * CLOCK AND CONTROLS
 * First rising edge at 1 ns; reset released in the low phase, so cycle 0 of frame 0 opens at 11 ns
@@ -28,16 +30,13 @@ RTC0 tlow tc0 50
 RTC1 tlow tc1 50
 
 * INPUT
-* Frame j (cycle 0 at 11 ns + 80 ns j) sees one tone from its cycle 15 before to its cycle 14, with 1 ns edges
-* in between. Tone phases count from the nominal sampling of tap 0, the clock fall 2.5 ns into cycle 0.
-BST stim 0 V = amp*frame(86n)
-+ - amp*frame(166n)
-+ + amp*frame(246n)*cos(2*pi*fs/4*(time-253.5n))
-+ - amp*frame(326n)*cos(2*pi*fs/4*(time-333.5n))
-+ + amp*frame(406n)*cos(2*pi*fs/4*(time-413.5n)+pi/2)
-+ - amp*frame(486n)*cos(2*pi*fs/4*(time-493.5n)+pi/2)
-+ + amp*frame(566n)*cos(2*pi*fs/2*(time-573.5n))
-+ - amp*frame(646n)*cos(2*pi*fs/2*(time-653.5n))
+* Frame j (cycle 0 at 11 ns + 80 ns j) sees its tones from its cycle 15 before to its cycle 14, with 1 ns
+* edges in between. Frame 0 is the zero-input frame, frame 1 carries DC and fs/2 together, whose leakage into
+* each other is far below the figures' resolution, and frames 2 and 3 carry fs/4 at 0 and 90 degrees. Tone
+* phases count from the nominal sampling of tap 0, the clock fall 2.5 ns into cycle 0.
+BST stim 0 V = amp*frame(86n)*(1 + cos(2*pi*fs/2*(time-93.5n)))
++ + amp*frame(166n)*cos(2*pi*fs/4*(time-173.5n))
++ + amp*frame(246n)*cos(2*pi*fs/4*(time-253.5n)+pi/2)
 EP inp0 vcm stim 0 0.5
 EN inn0 vcm stim 0 -0.5
 RINP inp0 vinp 50
@@ -64,7 +63,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)
-tran 0.1n 800n uic
+tran 0.1n 370n uic
 set wr_singlescale
 set wr_vecnames
 wrdata channels.dat v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)

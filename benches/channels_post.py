@@ -17,22 +17,21 @@ FS = 200e6
 AMPLITUDE = 0.2
 FRAME0 = 11e-9
 FRAME = 80e-9
-SCHEDULE = [("warmup",), ("dc", 1), ("dc", -1), ("fs4", 0, 1), ("fs4", 0, -1),
-            ("fs4", 90, 1), ("fs4", 90, -1), ("fs2", 1), ("fs2", -1)]
+SCHEDULE = [(), (("dc",), ("fs2",)), (("fs4", 0),), (("fs4", 90),)]
 GATE_LEVEL = 0.8    # tap 0 gate line falling through VCM + 0.4 V, to place the frames
 
 
 def stimulus(entry, frame, t):
     start = FRAME0 + frame * FRAME + 2.5e-9
-    kind = entry[0]
-    if kind == "warmup":
-        return 0.0
-    sign = entry[-1]
-    if kind == "dc":
-        return sign * AMPLITUDE
-    if kind == "fs4":
-        return sign * AMPLITUDE * math.cos(2 * math.pi * FS / 4 * (t - start) + math.radians(entry[1]))
-    return sign * AMPLITUDE * math.cos(2 * math.pi * FS / 2 * (t - start))
+    total = 0.0
+    for tone in entry:
+        if tone[0] == "dc":
+            total += AMPLITUDE
+        elif tone[0] == "fs4":
+            total += AMPLITUDE * math.cos(2 * math.pi * FS / 4 * (t - start) + math.radians(tone[1]))
+        else:
+            total += AMPLITUDE * math.cos(2 * math.pi * FS / 2 * (t - start))
+    return total
 
 
 def main():
@@ -71,7 +70,7 @@ def main():
         "Q": data["v(out1qp)"] - data["v(out1qn)"],
         "X2": data["v(out2p)"] - data["v(out2n)"],
     }
-    readings = sample_frames(t, data["v(valid)"], differential, vdd / 2)
+    readings = sample_frames(t, data["v(valid)"], differential, vdd / 2, open_last=True)
     if len(readings) < len(SCHEDULE):
         raise SystemExit(f"channels: {len(readings)} VALID windows, {len(SCHEDULE)} frames planned")
     readings = readings[:len(SCHEDULE)]
@@ -86,10 +85,14 @@ def main():
               " ".join(f"{name}={value * 1e3:.2f}mV" for name, value in reading.items()))
     for name, gain in figures["gains"].items():
         print(f"gain_{name.lower()}_db = {20 * math.log10(max(gain, 1e-6)):.4f}")
-    print(f"gate_fall_lag_ps = {np.mean(lag[1:]) * 1e12:.1f}")
+    print(f"gate_fall_lag_ps = {np.mean(lag) * 1e12:.1f}")
     print(f"sample_lag_ps = {phase / (2 * math.pi * FS / 4) * 1e12:.1f}")
     for name in ("ch1_gain_db", "min_gain_db", "gain_spread_db", "isolation_db"):
         print(f"{name} = {figures[name]:.4f}")
+
+    # START-UP
+    # Frame 0 is the first that VALID marks after a ramped start-up and has no input.
+    print(f"first_frame_offset_mv = {max(abs(value) for value in readings[0].values()) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

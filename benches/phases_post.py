@@ -13,9 +13,9 @@ START = 10e-9           # after reset and the first loaded phi1
 LINE_LEVEL = 0.5        # a signal switch conducts above its node (at most 0.2 V) plus a threshold
 
 PHI1_ENABLES = ("se0", "se4", "se12", "re", "roe", "f1e")
-PHI2_ENABLES = ("p2e", "f2e")
+PHI2_ENABLES = ("f2e",)
 # a line that must be off before the next one turns on, or two joins would overlap
-LINE_PAIRS = (("gp12", "p1l"), ("p2l", "f1l"), ("f1l", "f2l"), ("f1l", "ol"), ("f2l", "rl"), ("ol", "rl"))
+LINE_PAIRS = (("gp12", "p1l"), ("gp12", "p2l"), ("p2l", "f1l"), ("f1l", "f2l"), ("f1l", "ol"), ("f2l", "rl"), ("ol", "rl"))
 
 
 def edges(t, v, level):

@@ -52,14 +52,14 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save i(vdd) i(vddh) i(vcm) v(vdd) v(vddh) v(vcm0)
-tran 0.1n 251n uic
-* supply powers in mW over frames 1 and 2, after the start-up frame
+tran 0.1n 171n uic
+* supply powers in mW over frame 1, after the start-up frame
 let pvdd_t = -v(vdd)*i(vdd)*1e3
 let pvddh_t = -v(vddh)*i(vddh)*1e3
 let pvcm_t = -v(vcm0)*i(vcm)*1e3
-meas tran pvdd avg pvdd_t from=91n to=251n
-meas tran pvddh avg pvddh_t from=91n to=251n
-meas tran pvcm avg pvcm_t from=91n to=251n
+meas tran pvdd avg pvdd_t from=91n to=171n
+meas tran pvddh avg pvddh_t from=91n to=171n
+meas tran pvcm avg pvcm_t from=91n to=171n
 * VCM counts only where it delivers power
 let pvcm_counted = pvcm*(pvcm gt 0)
 let ptotal = pvdd + pvddh + pvcm_counted

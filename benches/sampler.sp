@@ -3,7 +3,7 @@ Iwaku sampler bench, bootstrapped tap 4 of branch 0 with a tone near fs/2
 .param fclk=200e6
 .param vcm=0.4 amplitude=0.2 records=64 cycles=31 settle=8
 .param tper={1/fclk} fin={fclk*cycles/records}
-.param tfirst={tper/2} tedge=100p
+.param tfirst={1.5*tper} tedge=100p
 .param step_time={tfirst+0.75*tper} step_end={tfirst+2.75*tper} tone_start={tfirst+3*tper}
 
 .csparam tper={tper}
@@ -16,8 +16,10 @@ Iwaku sampler bench, bootstrapped tap 4 of branch 0 with a tone near fs/2
 .option method=gear reltol=1e-4
 
 * SUPPLIES
-VDD vdd 0 {vdd}
-VCM vcm 0 {vcm}
+* Ramped from zero with every node at 0 V, a defined start in place of an operating point, which these
+* switches leave undetermined; the boot capacitors charge in the cycle before the first window
+VDD vdd 0 PWL(0 0 0.5n {vdd})
+VCM vcm 0 PWL(0 0 0.5n {vcm})
 
 * CLOCK AND ENABLE
 VPHI clock 0 PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
@@ -39,12 +41,15 @@ RSOURCE_N source_n inn 50
 XBP inp en phi1 gp4 vdd 0 pfb_bootstrap
 XBN inn en phi1 gn4 vdd 0 pfb_bootstrap
 XSLICE inp inn 0 gp4 0 0 0 gn4 0 0 0 0 vcm vcm vcm vcm 0 pfb_slice0
+* gate route between the two cells, as estimated in pfb_top
+CWGP4 gp4 0 20f
+CWGN4 gn4 0 20f
 
 .control
 set num_threads=1
 let tstep = tper/400
 let tstop = tfirst + (settle + records + 1)*tper
-tran $&tstep $&tstop
+tran $&tstep $&tstop uic
 
 * STRESS WAVEFORMS
 set wr_singlescale

@@ -141,11 +141,13 @@ foreach name r ro f1
 end
 
 * PHI2 ENABLES AND LEVELS
-let expected_p2 = (k ge 0) and (cycle eq 13)
+let expected_p2 = (k ge 0) and (((in_phi2 eq 1) and (cycle eq 12)) or ((in_phi2 eq 0) and (cycle eq 13)))
 let expected_f2 = (k ge 0) and (cycle eq 14)
-let expected_p1 = (k ge 0) and (cycle ge 13 - in_phi2) and (cycle le 15 - in_phi2)
+* P1 is held with R through reset and falls at the first rising phi2 after release
+let clearing = (k lt -2) or ((k eq -2) and (in_phi2 eq 0))
+let expected_p1 = clearing or ((k ge 0) and (cycle ge 13 - in_phi2) and (cycle le 15 - in_phi2))
 let expected_valid = (k ge 15) and ((cycle eq 15) or (cycle le 12 - in_phi2))
-let samples_p2 = phi2_samples
+let samples_p2 = level_samples
 let samples_f2 = phi2_samples
 let samples_p1 = level_samples
 let samples_valid = level_samples

@@ -1,6 +1,6 @@
 * stress: whole circuit at full scale with the test path on for part of the second frame
 .include $ROOT/cells/pfb_top.spice
-.include $ROOT/benches/pfb_sequencer_cosim.spice
+.include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
 .param vcm=0.4 swing=0.2
 

@@ -1,23 +1,26 @@
-* testmode: whole circuit in test mode, one tap a frame through the test path, then the zero reading
+* testmode: whole circuit in test mode from a ramped start-up, one tap a frame through the test path, then the zero reading
 .include $ROOT/cells/pfb_top.spice
 .include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
 .param vcm=0.4 vin=0.4
 
 * SUPPLIES
-VDD  vdd  0 {vdd}
-VDDH vddh 0 {vddh}
-VCM  vcm0 0 {vcm}
+* Ramped from zero, with the unit groups at their power-up levels
+VDD  vdd  0 PWL(0 0 1.5n {vdd})
+VDDH vddh 0 PWL(0 0 1.5n {vddh})
+VCM  vcm0 0 PWL(0 0 1.5n {vcm})
 RCM  vcm0 vcm 5
+.include $ROOT/benches/unit_levels.inc
 
 * CLOCK AND CONTROLS
-* Cycle 0 of frame j opens at 11 ns + 80 ns j. Select j is set 39 ns before frame j and latched in
-* cycle 15 of frame j - 1; frame 13 fires no tap.
+* Reset is released in the high phase, with TEST_EN high and select 0, so frame 0, the first that VALID
+* marks, reads tap 0. Cycle 0 of frame j opens at 11 ns + 80 ns j. Select j is set 39 ns before frame j
+* and latched in cycle 15 of frame j - 1; frame 13 fires no tap.
 VCK  ck0 0 PULSE(0 {vdd} 0.95n 100p 100p 2.4n 5n)
 RCK  ck0 clk 50
-VRST rst0 0 PWL(0 0 3.45n 0 3.55n {vdd})
+VRST rst0 0 PWL(0 0 2.15n 0 2.25n {vdd})
 RRST rst0 rst_n 50
-VTE  te0 0 {vdd}
+VTE  te0 0 PWL(0 0 1.5n {vdd})
 RTE  te0 test_en 50
 VTS0 ts00 0 PWL(0 0 41n 0 41.1n {vdd} 121n {vdd} 121.1n 0 201n 0 201.1n {vdd} 281n {vdd} 281.1n 0 361n 0
 + 361.1n {vdd} 441n {vdd} 441.1n 0 521n 0 521.1n {vdd} 601n {vdd} 601.1n 0 681n 0 681.1n {vdd} 761n {vdd}
@@ -61,7 +64,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
-tran 0.1n 1200n uic
+tran 0.1n 1170n uic
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(toutp) v(toutn) v(out0p) v(out0n) v(valid)

@@ -20,7 +20,7 @@ def main():
     vdd = float(np.max(data["v(valid)"]))
     signals = {"tout": data["v(toutp)"] - data["v(toutn)"],
                "x0": data["v(out0p)"] - data["v(out0n)"]}
-    readings = sample_frames(data["time"], data["v(valid)"], signals, vdd / 2)
+    readings = sample_frames(data["time"], data["v(valid)"], signals, vdd / 2, open_last=True)
     if len(readings) < TAPS + 1:
         raise SystemExit(f"testmode: {len(readings)} VALID windows, {TAPS + 1} frames planned")
     readings = readings[:TAPS + 1]

@@ -49,11 +49,11 @@ XFFT Z0AP Z0AN Z0BP Z0BN Z1AP Z1AN Z1BP Z1BN Z2AP Z2AN Z2BP Z2BN Z3AP Z3AN Z3BP 
 + OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N RL F1L F2L OL ROL VCM VSS pfb_fft
 
 * LINE DRIVERS
-* P1 is a level, so its window input is tied high
+* P1 and P2 are levels, so their window inputs are tied high
 XDR RE PHI1 RL RK VCM VDD VSS pfb_boostdrv
 XDP1 P1E VDD P1L P1K VCM VDD VSS pfb_boostdrv
 XDRO ROE PHI1 ROL ROK VCM VDD VSS pfb_boostdrv
-XDP2 P2E PHI2 P2L P2K VCM VDD VSS pfb_boostdrv
+XDP2 P2E VDD P2L P2K VCM VDD VSS pfb_boostdrv
 XDF1 F1E PHI1 F1L F1K VCM VDD VSS pfb_boostdrv
 XDF2 F2E PHI2 F2L F2K VCM VDD VSS pfb_boostdrv
 XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
@@ -85,33 +85,33 @@ XTB MUXP MUXN TOUTP TOUTN ENH VDDH VSS pfb_testbuf
 XCVCM VCM VSS cap_cmim w=40u l=40u m=4
 
 * WIRE ESTIMATES
-* gate lines across the array
-CWGP0 GP0 VSS 15f
-CWGN0 GN0 VSS 15f
-CWGP1 GP1 VSS 15f
-CWGN1 GN1 VSS 15f
-CWGP2 GP2 VSS 15f
-CWGN2 GN2 VSS 15f
-CWGP3 GP3 VSS 15f
-CWGN3 GN3 VSS 15f
-CWGP4 GP4 VSS 15f
-CWGN4 GN4 VSS 15f
-CWGP5 GP5 VSS 15f
-CWGN5 GN5 VSS 15f
-CWGP6 GP6 VSS 15f
-CWGN6 GN6 VSS 15f
-CWGP7 GP7 VSS 15f
-CWGN7 GN7 VSS 15f
-CWGP8 GP8 VSS 15f
-CWGN8 GN8 VSS 15f
-CWGP9 GP9 VSS 15f
-CWGN9 GN9 VSS 15f
-CWGP10 GP10 VSS 15f
-CWGN10 GN10 VSS 15f
-CWGP11 GP11 VSS 15f
-CWGN11 GN11 VSS 15f
-CWGP12 GP12 VSS 15f
-CWGN12 GN12 VSS 15f
+* gate routes from each bootstrap generator to its slice, about 80 um
+CWGP0 GP0 VSS 20f
+CWGN0 GN0 VSS 20f
+CWGP1 GP1 VSS 20f
+CWGN1 GN1 VSS 20f
+CWGP2 GP2 VSS 20f
+CWGN2 GN2 VSS 20f
+CWGP3 GP3 VSS 20f
+CWGN3 GN3 VSS 20f
+CWGP4 GP4 VSS 20f
+CWGN4 GN4 VSS 20f
+CWGP5 GP5 VSS 20f
+CWGN5 GN5 VSS 20f
+CWGP6 GP6 VSS 20f
+CWGN6 GN6 VSS 20f
+CWGP7 GP7 VSS 20f
+CWGN7 GN7 VSS 20f
+CWGP8 GP8 VSS 20f
+CWGN8 GN8 VSS 20f
+CWGP9 GP9 VSS 20f
+CWGN9 GN9 VSS 20f
+CWGP10 GP10 VSS 20f
+CWGN10 GN10 VSS 20f
+CWGP11 GP11 VSS 20f
+CWGN11 GN11 VSS 20f
+CWGP12 GP12 VSS 20f
+CWGN12 GN12 VSS 20f
 * boosted lines
 CWRL RL VSS 40f
 CWP1L P1L VSS 60f

@@ -3,6 +3,7 @@ import math
 import numbers
 
 OUTPUTS = ("X0", "I", "Q", "X2")
+TONES = (("dc",), ("fs4", 0.0), ("fs4", 90.0), ("fs2",))
 GAIN_FLOOR = 1e-6
 ISOLATION_CAP_DB = 200.0
 
@@ -12,25 +13,19 @@ def decibels(ratio):
     return 20 * math.log10(max(ratio, GAIN_FLOOR))
 
 
-def _tone(entry, frame):
-    """(tone, sign) of one schedule entry, or None for a warmup frame."""
-    if not isinstance(entry, tuple) or not entry:
-        raise ValueError(f"frame {frame}: schedule entry {entry!r} is not a tuple")
-    kind, arguments = entry[0], entry[1:]
-    if kind == "warmup" and not arguments:
-        return None
-    if kind in ("dc", "fs2") and len(arguments) == 1:
-        tone, sign = (kind,), arguments[0]
-    elif kind == "fs4" and len(arguments) == 2:
-        phase, sign = arguments
+def _tone(spec, frame):
+    """Normalized tone of one schedule entry: ("dc",), ("fs2",) or ("fs4", phase in degrees)."""
+    if not isinstance(spec, tuple) or not spec:
+        raise ValueError(f"frame {frame}: tone {spec!r} is not a tuple")
+    kind, arguments = spec[0], spec[1:]
+    if kind in ("dc", "fs2") and not arguments:
+        return (kind,)
+    if kind == "fs4" and len(arguments) == 1:
+        phase = arguments[0]
         if not isinstance(phase, numbers.Real) or not math.isfinite(phase):
             raise ValueError(f"frame {frame}: fs/4 phase {phase!r}")
-        tone = (kind, round(phase % 360, 6))
-    else:
-        raise ValueError(f"frame {frame}: schedule entry {entry!r} not understood")
-    if sign not in (1, -1):
-        raise ValueError(f"frame {frame}: sign {sign!r} must be +1 or -1")
-    return tone, sign
+        return (kind, round(phase % 360, 6))
+    raise ValueError(f"frame {frame}: tone {spec!r} not understood")
 
 
 def _check_reading(reading, frame):
@@ -43,18 +38,52 @@ def _check_reading(reading, frame):
     for name, value in values.items():
         if not math.isfinite(value):
             raise ValueError(f"frame {frame}: {name} is {value}")
+    return values
 
 
-def sampling_phase(readings, schedule):
+def tone_parts(readings, schedule, amplitude):
+    """Tone-dependent part of every output, a tone's frame less the zero frame, over the amplitude.
+
+    A schedule entry is the tuple of tones that its frame carries, each at the
+    given amplitude; the one empty entry is the zero-input frame.
+    """
+    if len(readings) != len(schedule):
+        raise ValueError(f"{len(readings)} readings for {len(schedule)} scheduled frames")
+    values = [_check_reading(reading, frame) for frame, reading in enumerate(readings)]
+
+    zero, carried = None, {}
+    for frame, entry in enumerate(schedule):
+        if not isinstance(entry, tuple):
+            raise ValueError(f"frame {frame}: schedule entry {entry!r} is not a tuple")
+        if not entry:
+            if zero is not None:
+                raise ValueError(f"frame {frame}: second zero-input frame")
+            zero = frame
+        for spec in entry:
+            tone = _tone(spec, frame)
+            if tone in carried:
+                raise ValueError(f"frame {frame}: {tone} already carried by frame {carried[tone]}")
+            carried[tone] = frame
+    if zero is None:
+        raise ValueError("schedule has no zero-input frame")
+    for tone in TONES:
+        if tone not in carried:
+            raise ValueError(f"schedule has no {tone} frame")
+
+    return {tone: {name: (values[frame][name] - values[zero][name]) / amplitude for name in OUTPUTS}
+            for tone, frame in carried.items()}
+
+
+def sampling_phase(readings, schedule, amplitude=1.0):
     """Phase (radians at fs/4) of the real sampling instant against the nominal one.
 
-    It is read from the two fs/4 tone pairs, whose nominal phases are 0 and 90
-    degrees. Where the two pairs do not agree (I and Q no longer a quadrature
-    pair) or the lag is beyond 30 degrees (1.7 ns, far more than any sampling
+    It is read from the two fs/4 tones, whose nominal phases are 0 and 90
+    degrees. Where the two do not agree (I and Q no longer a quadrature pair)
+    or the lag is beyond 30 degrees (1.7 ns, far more than any sampling
     delay), the nominal phase 0 is returned and the projections of
     centre_figures show the fault.
     """
-    parts = _tone_parts(readings, schedule, 1.0)
+    parts = tone_parts(readings, schedule, amplitude)
     rotated = [complex(parts[("fs4", phase)]["I"], parts[("fs4", phase)]["Q"]) *
                cmath.exp(-1j * math.radians(phase)) for phase in (0.0, 90.0)]
     total = rotated[0] + rotated[1]
@@ -64,35 +93,8 @@ def sampling_phase(readings, schedule):
     return phase if abs(phase) <= math.radians(30) else 0.0
 
 
-def _tone_parts(readings, schedule, amplitude):
-    """Tone-dependent part of every output for each tone pair, over 2 amplitude."""
-    if len(readings) != len(schedule):
-        raise ValueError(f"{len(readings)} readings for {len(schedule)} scheduled frames")
-    pairs = {}
-    for frame, (reading, entry) in enumerate(zip(readings, schedule)):
-        _check_reading(reading, frame)
-        parsed = _tone(entry, frame)
-        if parsed is None:
-            continue
-        tone, sign = parsed
-        if sign in pairs.setdefault(tone, {}):
-            raise ValueError(f"frame {frame}: second {tone} tone with sign {sign:+d}")
-        pairs[tone][sign] = reading
-
-    unpaired = [tone for tone, frames in pairs.items() if len(frames) != 2]
-    if unpaired:
-        raise ValueError(f"tone without its inverted partner: {unpaired}")
-    for tone in (("dc",), ("fs4", 0.0), ("fs4", 90.0), ("fs2",)):
-        if tone not in pairs:
-            raise ValueError(f"schedule has no {tone} pair")
-
-    return {tone: {name: (frames[1][name] - frames[-1][name]) / (2 * amplitude)
-                   for name in OUTPUTS}
-            for tone, frames in pairs.items()}
-
-
 def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):
-    """Centre gains, spread and isolation of the four channels from tone pairs.
+    """Centre gains, spread and isolation of the four channels.
 
     phase_fs4 and phase_fs2 are the offsets (radians) of the real sampling
     instant against the nominal one.
@@ -106,31 +108,29 @@ def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):
     if math.cos(phase_fs2) < 0.5:
         raise ValueError(f"fs/2 phase offset {phase_fs2:.3f} rad is too far from the peak")
 
-    tone_part = _tone_parts(readings, schedule, amplitude)
+    part = tone_parts(readings, schedule, amplitude)
 
     # GAINS
     def projection(phase_deg):
-        part = tone_part[("fs4", phase_deg)]
+        tone = part[("fs4", phase_deg)]
         rotation = cmath.exp(-1j * (math.radians(phase_deg) + phase_fs4))
-        return (complex(part["I"], part["Q"]) * rotation).real
+        return (complex(tone["I"], tone["Q"]) * rotation).real
 
     gains = {
-        "0": tone_part[("dc",)]["X0"],
+        "0": part[("dc",)]["X0"],
         "1I": projection(0.0),
         "1Q": projection(90.0),
-        "2": tone_part[("fs2",)]["X2"] / math.cos(phase_fs2),
+        "2": part[("fs2",)]["X2"] / math.cos(phase_fs2),
     }
     levels = [decibels(gain) for gain in gains.values()]
 
     # ISOLATION
-    isolation = ISOLATION_CAP_DB
-    for tone, part in tone_part.items():
-        if tone[0] != "fs4":
-            continue
-        wanted = abs(complex(part["I"], part["Q"]))
-        leak = max(abs(part["X0"]), abs(part["X2"]))
-        if leak > 0:
-            isolation = min(isolation, decibels(wanted / leak))
+    # A channel-1 tone at any phase is a mix of the two quadrature tones, so its
+    # worst leak into X0 or X2 is the root sum of squares of their two leaks.
+    quadrature = (part[("fs4", 0.0)], part[("fs4", 90.0)])
+    wanted = min(abs(complex(tone["I"], tone["Q"])) for tone in quadrature)
+    leak = max(math.hypot(quadrature[0][name], quadrature[1][name]) for name in ("X0", "X2"))
+    isolation = ISOLATION_CAP_DB if leak == 0 else min(ISOLATION_CAP_DB, decibels(wanted / leak))
 
     return {
         "gains": gains,

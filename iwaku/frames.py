@@ -3,8 +3,13 @@ import numpy as np
 from .waveform import crossings
 
 
-def valid_windows(t, valid, threshold):
-    """(start, end) of every complete high window of valid."""
+def valid_windows(t, valid, threshold, open_last=False):
+    """(start, end) of every complete high window of valid.
+
+    With open_last, a last window still high at the end of the record is
+    given the width of the complete window before it, so that a run can stop
+    once the part of the window that is read has passed.
+    """
     rises = crossings(t, valid, threshold, "rise")
     falls = crossings(t, valid, threshold, "fall")
 
@@ -13,6 +18,8 @@ def valid_windows(t, valid, threshold):
         later = falls[falls > start]
         if later.size:
             windows.append((float(start), float(later[0])))
+        elif open_last and windows:
+            windows.append((float(start), float(start) + windows[-1][1] - windows[-1][0]))
     if not windows:
         raise ValueError("no complete VALID window in the record")
     return windows
@@ -32,10 +39,11 @@ def interval_mean(t, v, start, end):
     return float(area / (end - start))
 
 
-def sample_frames(t, valid, signals, threshold, fraction=(0.4, 0.6)):
-    """Mean of every signal over the given fraction of each complete VALID window.
+def sample_frames(t, valid, signals, threshold, fraction=(0.4, 0.6), open_last=False):
+    """Mean of every signal over the given fraction of each VALID window.
 
-    Returns one dict a window, keyed like signals.
+    Returns one dict a window, keyed like signals. open_last is as for
+    valid_windows; the part read must still lie inside the record.
     """
     first, last = fraction
     if not 0 <= first < last <= 1:
@@ -50,7 +58,7 @@ def sample_frames(t, valid, signals, threshold, fraction=(0.4, 0.6)):
             raise ValueError(f"signal {name} holds NaN or infinite values")
 
     readings = []
-    for start, end in valid_windows(t, valid, threshold):
+    for start, end in valid_windows(t, valid, threshold, open_last):
         width = end - start
         begin, finish = start + first * width, start + last * width
         readings.append({name: interval_mean(t, values, begin, finish)

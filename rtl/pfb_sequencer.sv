@@ -24,7 +24,6 @@ module pfb_sequencer (
             test_mode  <= 1'b0;
             test_tap   <= 4'd0;
             valid_phi1 <= 1'b0;
-            p2_en      <= 1'b0;
             f2_en      <= 1'b0;
         end else begin
             if (!loaded || next_cycle == 4'd15) begin
@@ -35,8 +34,7 @@ module pfb_sequencer (
             if (loaded)
                 next_cycle <= next_cycle + 4'd1;
 
-            // phi2 enables of the cycle now opening
-            p2_en <= next_cycle == 4'd13;
+            // phi2 enable of the cycle now opening
             f2_en <= next_cycle == 4'd14;
 
             // set in 15, cleared in 13
@@ -51,7 +49,10 @@ module pfb_sequencer (
             r_en       <= 1'b1;
             ro_en      <= 1'b0;
             f1_en      <= 1'b0;
-            p1         <= 1'b0;
+            p2_en      <= 1'b0;
+            // R with P1 clears every unit to VCM, so the first frame never
+            // starts from the units' power-up charge
+            p1         <= 1'b1;
             valid_phi2 <= 1'b0;
         end else begin
             for (int n = 0; n < 13; n++)
@@ -60,6 +61,10 @@ module pfb_sequencer (
             ro_en <= next_cycle == 4'd13;
             f1_en <= next_cycle == 4'd14;
             p1    <= next_cycle >= 4'd13;
+
+            // The half bridge is a level from phi2 of 12 to phi2 of 13, so
+            // the halves settle over a whole cycle before they split.
+            p2_en <= next_cycle == 4'd13;
 
             // low from phi2 of 12 to phi2 of 13
             valid_phi2 <= next_cycle != 4'd13;

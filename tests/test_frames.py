@@ -63,3 +63,21 @@ def test_bad_signals_fail():
         sample_frames(t, valid, {"x": np.where(t > 80e-9, np.nan, 0.0)}, 0.6)
     with pytest.raises(ValueError, match="fraction"):
         sample_frames(t, valid, {"x": t}, 0.6, fraction=(0.6, 0.4))
+
+
+def test_open_last_window_takes_the_previous_width():
+    t, valid = record()
+    longer = np.concatenate((t, np.linspace(100e-9, 110e-9, 11)[1:]))
+    valid = np.concatenate((valid, np.full(10, 1.2)))
+    windows = valid_windows(longer, valid, 0.6, open_last=True)
+    assert windows[-1] == pytest.approx((95.05e-9, 115.05e-9), abs=1e-15)
+    frames = sample_frames(longer, valid, {"ramp": longer}, 0.6, open_last=True)
+    assert len(frames) == 3
+    assert frames[2]["ramp"] == pytest.approx(105.05e-9, rel=1e-9)
+    assert len(sample_frames(longer, valid, {"ramp": longer}, 0.6)) == 2
+
+
+def test_open_last_window_must_reach_its_read_part():
+    t, valid = record()
+    with pytest.raises(ValueError, match="outside the record"):
+        sample_frames(t, valid, {"ramp": t}, 0.6, open_last=True)

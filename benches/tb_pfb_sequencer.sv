@@ -7,7 +7,7 @@ module tb_pfb_sequencer;
     localparam int GAP = 500;
 
     localparam int R = 13, P1 = 14, RO = 15, P2 = 16, F1 = 17, F2 = 18, VALID = 19;
-    localparam logic [19:0] PHI2_ENABLES = 20'h5_0000;  // p2_en, f2_en
+    localparam logic [19:0] PHI2_ENABLES = 20'h4_0000;  // f2_en
 
     logic        phi1 = 1'b0, phi2 = 1'b0;
     logic        rst_n, test_en = 1'b0;
@@ -64,6 +64,7 @@ module tb_pfb_sequencer;
     int       rises_since_release = 0;
     bit       seen_cycle15 = 1'b0;
     bit       frame_complete = 1'b0;
+    bit       clearing = 1'b0;        // P1 held on from reset to the first rising phi2 after release
     bit       mode_test = 1'b0, next_mode_test = 1'b0;
     int       mode_sel = 0, next_mode_sel = 0;
     bit [12:0] taps_fired [0:15];
@@ -93,16 +94,18 @@ module tb_pfb_sequencer;
 
     function automatic logic [19:0] phi2_pattern(input int k);
         logic [19:0] value = '0;
-        value[P2] = k == 13;
         value[F2] = k == 14;
         return value;
     endfunction
 
     function automatic logic [19:0] level_pattern(input int k, input bit in_phi2, input bit after15);
         logic [19:0] value = '0;
-        if (k < 0)
+        if (k < 0) begin
+            value[P1] = clearing;
             return value;
+        end
         value[P1] = in_phi2 ? (k >= 12 && k <= 14) : k >= 13;
+        value[P2] = in_phi2 ? k == 12 : k == 13;
         value[VALID] = after15 && (k == 15 || k <= (in_phi2 ? 11 : 12));
         return value;
     endfunction
@@ -122,7 +125,10 @@ module tb_pfb_sequencer;
               $sformatf("frame %0d fired taps%s, expected%s", frame, fired_text, expected_text));
     endtask
 
+    always @(posedge phi2) if (rst_n) clearing = 1'b0;
+
     always @(negedge rst_n) begin
+        clearing = 1'b1;
         cycle = -2;
         rises_since_release = 0;
         seen_cycle15 = 1'b0;
@@ -242,7 +248,7 @@ module tb_pfb_sequencer;
         #100 rst_n = 1'b0;
         previous_outputs = outputs;
         #1;
-        check(outputs === 20'h0_2000, $sformatf("reset gives %b, expected r_en alone", outputs));
+        check(outputs === 20'h0_6000, $sformatf("reset gives %b, expected r_en and p1", outputs));
         repeat (3) @(posedge phi1);
 
         // release inside phi1, before a rising phi2
@@ -262,7 +268,7 @@ module tb_pfb_sequencer;
         wait_for(5, 7);
         #300 rst_n = 1'b0;
         #1;
-        check(outputs === 20'h0_2000, $sformatf("reset gives %b, expected r_en alone", outputs));
+        check(outputs === 20'h0_6000, $sformatf("reset gives %b, expected r_en and p1", outputs));
         set_test(1'b1, 5);
         repeat (3) @(posedge phi2);
 

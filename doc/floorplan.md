@@ -1,0 +1,27 @@
+# Floorplan of the sampling core
+
+We draw two cells, pfb_bootstrap and pfb_slice0, with the kit's own device PCells and a short gdstk script. This note fixes their floorplans before drawing. Sizes are those of the schematics in cells/.
+
+## pfb_slice0
+
+Branch 0 holds, per side, tap 0 (1 unit, half A), tap 4 (29 units, half A), tap 8 (29 units, half B) and tap 12 (1 unit, half B). A unit is one 25 fF cap_cmim, 4.03 um square, drawn as its own instance so that extraction and mismatch see every unit.
+
+- The P array and the N array are mirror images about a vertical centre line. The switch spine sits on that line: sampling, gate-load dummy and sharing switches of both sides, and the two half bridges. VINP, VINN and the eight gate lines (GP0, GP4, GP8, GP12, GN0, GN4, GN8, GN12) run vertically in the spine, and the half buses (AP, BP, AN, BN) leave at the bottom edge towards the FFT.
+- Each side's 58 units of taps 4 and 8 fill a 6 x 10 grid in which the two positions (2, 4) and (3, 5) hold dummies, so the filled set is point-symmetric about the grid centre. Tap 8's positions are the point images of tap 4's, and tap 4's set is chosen with its centroid on the grid centre, so both groups share one centroid and cancel a linear gradient in both directions. Within each row the two groups alternate as far as the count allows.
+- The 1-unit sub-groups of taps 0 and 12 sit outside the grid, in the column next to the spine, beside their sampling and sharing switches, so their fixed route is a few microns.
+- A ring of dummy units surrounds each side's grid and the 1-unit taps. Dummy top and bottom plates are tied to VSS.
+- Bottom plates (MINUS, Metal5) go to VSS. The Metal5 plates of neighbouring units are joined into one VSS sheet under the array, which shields the top-plate routes above it from the substrate and from lines below.
+- Top plates (PLUS, TopMetal1) of a sub-group are joined by TopMetal1 straps along each row, and each strap runs to the sub-group's switch in the spine. Strap length grows with the units it serves, so the part of the route that does not scale with unit count (the run from the grid edge to the switch) stays below 2 fF a sub-group. Every top-plate strap has a VSS strap beside it on the same layer wherever it passes a strap of another sub-group or a gate line.
+- Gate lines and half buses in the spine are separated by VSS lines on the same metal and by the VSS sheet below.
+
+## pfb_bootstrap
+
+One cell is drawn and used 26 times. The 1 pF boot capacitor (one cap_cmim of 25.8 um square) takes most of the area, and the transistors sit in a row beside it: the enable gates and inverter chain on one side, the pass, charge, input and bottom-reset devices next to the capacitor's plates, and the turn-off stack (cascode and two pulldowns) at the GATE pin. GATE leaves on one edge towards the slice. The bottom plate node (BOOT_BOTTOM) is kept short because its capacitance to ground divides the boost.
+
+## Parasitic budget
+
+| Item | Budget |
+|---|---|
+| Fixed parasitic of a sub-group (route from its group to its switches) | 2 fF |
+| Half bus, each | 5 % of 750 fF |
+| Gate line inside the slice | within the 30 fF that the schematic estimated for the whole line |
