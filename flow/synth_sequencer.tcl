@@ -13,6 +13,10 @@ synth -top pfb_sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge
+
+# ro_en and p2_en come from one register, and every output needs a
+# driver of its own in the SPICE netlist
+insbuf -buf sg13g2_buf_1 A X
 setundef -zero
 check -assert
 

@@ -4,3 +4,5 @@
 - Channels post, sampling phase: the phase of the real sampling instant was first taken from the fall of the tap 0 gate line (about 460 ps after the clock fall at tt). The fs/4 pairs showed the effective instant about 130 ps earlier, because the sample lags the input by the tracking time constant. At fs/2 that error alone was 0.2 dB of gain. The phase is now read from the two fs/4 pairs (iwaku.channels.sampling_phase).
 - Noise post, output node: the output parasitic was found by subtracting a nominal 200 fF load from the reset-noise capacitance, which went negative at ff_hot, where the kit's capacitors are smaller. The total output node capacitance from the reset noise is now used as it is.
 - Sampler post, stress: the worst device voltage counted the operating point, which leaves the floating top plates anywhere. It now counts from the third boosted gate on.
+- Settling and start-up decks, initial charge: `.ic` on a unit's plate node had no effect under `uic`, because the kit's cap_cmim puts a 55 mOhm resistor in front of its capacitor, whose own node then started at 0 V and pulled the plate down in the first step. Without `uic` the operating point of the whole circuit failed even with every supply at zero, and the transient fallback dropped the `.ic` values. The decks now set both the plate node and the capacitor's internal node under `uic`. The drawn slice's extracted units have no names to set, so they start at 0 V on both sides.
+- Settling deck, branch 3: its slice sits on the buses with its halves swapped, so the first cut stepped the wrong half and measured a 46 % residue that was only the bench.
