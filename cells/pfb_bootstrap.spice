@@ -60,11 +60,4 @@ XCASCODE GATE VDD CASCODE VSS sg13_lv_nmos w=20u l=0.13u
 XPULLDOWN_LATE CASCODE RELEASED PULLDOWN VSS sg13_lv_nmos w=20u l=0.13u
 XPULLDOWN PULLDOWN DISCHARGE VSS VSS sg13_lv_nmos w=20u l=0.13u
 
-* WIRE ESTIMATES
-* gate line across the branch-0 array
-CWIRE_GATE GATE VSS 30f
-* top plate route and the n-wells of XCHARGE and XPASS
-CWIRE_BOOT BOOT_TOP VSS 5f
-* bottom plate to substrate and its route
-CWIRE_BOTTOM BOOT_BOTTOM VSS 10f
 .ends pfb_bootstrap
