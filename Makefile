@@ -1,14 +1,17 @@
 # Iwaku build, tests and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
 RTL = rtl/pfb_sequencer.sv
 BUILD = build/rtl
+LAYOUTS = build/gds/pfb_bootstrap.gds build/gds/pfb_slice0.gds
+CONFIGS = signoff/iwaku.toml signoff/iwaku_sampler.toml
 
-.PHONY: all build test pytest signoff pending demo deps clean
+.PHONY: all build layout test pytest signoff crossed times pending demo deps clean
 
-all: build
+all: build layout
 
 # SEQUENCER
 build: $(BUILD)/pfb_sequencer_cells.spice $(BUILD)/pfb_sequencer_cosim.vvp
@@ -24,25 +27,42 @@ $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/pfb_sequencer_cosim.sv $(RTL)
 
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/gds/pfb_bootstrap.gds: layout/draw.py layout/devices.py layout/bootstrap.py
+	$(PYTHON_EXE) layout/draw.py pfb_bootstrap $@
+
+build/gds/pfb_slice0.gds: layout/draw.py layout/devices.py layout/slice0.py
+	$(PYTHON_EXE) layout/draw.py pfb_slice0 $@
+
 # TESTS AND SIGN-OFF
-test: build
+test: build layout
 	status=0; $(PYTHON) -m pytest tests -q || status=$$?; \
-	signoff run signoff/iwaku.toml || status=$$?; \
+	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	$(PYTHON) benches/run_times.py build/signoff/iwaku build/signoff/iwaku_sampler || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest tests -q
 
-signoff: build
-	signoff run signoff/iwaku.toml
+signoff: build layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Block benches at the crossed corners, outside CI; results go to doc/crossed_corners.md
+crossed: build layout
+	signoff run signoff/iwaku_crossed.toml
+
+times:
+	$(PYTHON) benches/run_times.py build/signoff/iwaku build/signoff/iwaku_sampler
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # MAIN JOB
-# The whole circuit at one corner over nine frames, with the four outputs plotted
-demo: build deps
+# The whole circuit at one corner from a ramped start-up over four frames, with the outputs plotted
+demo: build layout deps
 	signoff sim signoff/iwaku.toml channels --corner $(CORNER)
 	$(PYTHON) benches/plot_outputs.py build/signoff/iwaku.sim.channels/spec/channels/$(CORNER)/channels.dat build/outputs_$(CORNER).png
 

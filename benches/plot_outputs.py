@@ -27,7 +27,7 @@ def main(source, target):
         axis.fill_between(time, 0, 1, where=held, color="0.9", transform=axis.get_xaxis_transform())
         axis.set_ylabel(f"{label}\n(mV)")
     axes[-1].set_xlabel("time (ns); shaded: VALID")
-    figure.suptitle("Differential input and outputs, one frame a tone")
+    figure.suptitle("Differential input and outputs: zero, DC with fs/2, fs/4 at 0 and 90 degrees")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
