@@ -1,6 +1,6 @@
 * boost: P1 and P2 kicked line drivers on their switch gates, windows from the clock generator
 
-.param vcm=0.4 signal=0.6
+.param vcm=0.4 signal={vcm+0.2}
 
 * SUPPLIES
 VDD  vdd  0 {vdd}

@@ -48,18 +48,26 @@ XC5BN T5BN VSS cap_cmim w=4.03u l=4.03u m=11
 XC9BN T9BN VSS cap_cmim w=4.03u l=4.03u m=19
 
 * WIRE ESTIMATES
-* Top-plate routes: 0.5 fF at the switch plus 0.04 fF a unit
-CW1AP T1AP VSS 0.66f
-CW5AP T5AP VSS 1.54f
-CW5BP T5BP VSS 0.94f
-CW9BP T9BP VSS 1.26f
-CW1AN T1AN VSS 0.66f
-CW5AN T5AN VSS 1.54f
-CW5BN T5BN VSS 0.94f
-CW9BN T9BN VSS 1.26f
-* half bus
-CWAP AP VSS 8f
-CWBP BP VSS 8f
-CWAN AN VSS 8f
-CWBN BN VSS 8f
+* Drawn like branch 0: one sub-group a row of up to six units, so a top plate carries its
+* extracted 1.54 fF a unit and a 1.9 fF stub a row to its switches
+CW1AP T1AP VSS 8.06f
+CW5AP T5AP VSS 49.54f
+CW5BP T5BP VSS 20.74f
+CW9BP T9BP VSS 36.86f
+CW1AN T1AN VSS 8.06f
+CW5AN T5AN VSS 49.54f
+CW5BN T5BN VSS 20.74f
+CW9BN T9BN VSS 36.86f
+* half bus, as extracted on branch 0
+CWAP AP VSS 27.5f
+CWBP BP VSS 27.5f
+CWAN AN VSS 27.5f
+CWBN BN VSS 27.5f
+* gate lines across the array, as the longest of branch 0
+CWGP1 GP1 VSS 30f
+CWGP5 GP5 VSS 30f
+CWGP9 GP9 VSS 30f
+CWGN1 GN1 VSS 30f
+CWGN5 GN5 VSS 30f
+CWGN9 GN9 VSS 30f
 .ends pfb_slice13
