@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, and a second
-review of the plan added case 10. Each row gives the failing case, its severity, the fix
-and the test or run that covers it. Status is as of the last CI run recorded in the
-README.
+The plan was read against the specification by independent reviewers before design work
+started, and again before the sampling core was drawn and when the review cases below came
+up. Each row gives the failing case, its severity, the fix and the test or run that covers
+it. Where the fix or the run is still open, signoff/pending lists it. Figures are in the
+README, each with its run.
+
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -14,16 +18,16 @@ README.
      - Failing case
      - Severity
      - Fix
-     - Test or run, status
+     - Test or run
    * - 1
      - F2 joined z0B with z2B straight. After F1 they hold b and -b, so I and Q were zero
        for every input and channel 1 was dead.
      - serious
      - F2 repeats the F1 swap on the B pairs, and Q is taken swapped at its output
        (pfb_fft).
-     - channels bench (ch1_gain_db, row function_tt); tests/test_charge.py runs DC,
-       fs/4 at 0, 90, 180 and 270 degrees and fs/2 through the charge equations and
-       gets gain 1 on X0, abs(I + jQ) and X2. Both run in CI.
+     - channels bench (rows function_tt, function); tests/test_charge.py runs DC, fs/4
+       at 0, 90, 180 and 270 degrees and fs/2 through the charge equations and gets gain
+       1 on X0, abs(I + jQ) and X2.
    * - 2
      - Enables registered on the CLK edge that also closes a window could fire a runt
        (R in phi1 of cycle 14) or end a sample on the enable's own flop.
@@ -31,18 +35,18 @@ README.
      - The sequencer is clocked by phi1 and phi2 themselves. phi1 enables are registered
        on the rising edge of phi2 and phi2 enables on the rising edge of phi1, and the
        drivers AND enable with window.
-     - tests/test_sequencer.py checks the registering edge of every output in Icarus;
-       benches/phases.sp (clock generator, kit-cell sequencer, drivers on their loads)
-       prints the gap and the smallest enable margin, run at every corner by
-       tests/test_phases.py.
+     - sequencer bench (rows sequencer_bench and sequencer_netlist: RTL and kit-cell
+       netlist in Icarus, registering edge of every output); phases bench on the whole
+       circuit at every corner (rows clock_gap_min, clock_gap_max, enable_margin,
+       line_gap).
    * - 3
      - TEST_SEL was sampled after tap 0's enable had been computed, so tap 0 followed the
        previous select (5.1 % coefficient error).
      - serious
      - TEST_EN and TEST_SEL are latched on the rising edge of phi1 in cycle 15, and
-       loaded on every phi1 while RST_N is low.
-     - tests/test_sequencer.py steps TEST_SEL 13, 0, 1 from normal mode and checks that
-       tap 0 fires only in the select-0 frame; testmode bench (row coefficients).
+       loaded on the first phi1 after reset.
+     - sequencer bench steps TEST_SEL 13, 0, 1 from normal mode and checks that tap 0
+       fires only in the select-0 frame; testmode bench (row coefficients).
    * - 4
      - A boost capacitor of five times the line gave 1.23 V at ss_cold (too little
        overdrive) and 1.72 V at ff_hot (above 1.65 V).
@@ -50,9 +54,9 @@ README.
      - Kicked boost in pfb_boostdrv: the line is pulled to VDD, then lifted by 0.75 VCM
        through a capacitor of three times the line. The kick is self-timed from the
        line itself.
-     - benches/boost.sp, pfb_boostdrv on its real line at ss_cold and ff_hot, prints
-       the gate level and overdrive; benches/stress.sp prints the largest device
-       voltages over a frame at ff_hot. Both are run by tests/test_boost.py.
+     - boost bench, P1 and P2 on their real lines (rows overdrive at ss_hot and ss_cold,
+       driver_vgs, driver_vgd, driver_vds at ff_hot); stress bench over a frame of the
+       whole circuit at ff_hot with VCM at 0.43 V (rows thin_oxide, thick_oxide).
    * - 5
      - Counting the O opening onto 200 fF, channel 1 noise was 335 uV, above 300 uV.
      - serious
@@ -63,37 +67,182 @@ README.
      - CI was planned at 20 minutes, but the planted faults, the testmode bench and
        the drawn blocks put it at 34 to 51 minutes.
      - serious
-     - CI time restated. Circuit faults aim at the sampler, noise or model rows.
-     - wall times of the whole-circuit benches and of CI in the README.
+     - CI time restated. Circuit faults aim at short benches.
+     - CI wall time and the CPU time of every run in the README.
    * - 7
      - Each window loses the gap and the gate rise, so 0.1 % settling in 2.2 ns became
        0.4 % at ss_hot.
      - moderate
      - Settle to 0.1 % in 1.75 ns at ss_hot and ss_cold, so tau is at most 0.25 ns.
-     - sampler bench prints track_residue_pct at every corner. The F1 join residue
-       bench is not built yet (pending).
+     - sampler bench prints track_residue_pct; settling bench on the real P2 and F1
+       lines (rows settling_bridge and settling_join at ss_hot and ss_cold). The bench
+       found the P2 bridge at 0.18 to 0.29 %, which moved P2 to a level
+       (doc/notes/half_bridge_settling.md).
    * - 8
      - 0.5 fF of fixed parasitic a sub-group cannot hold for a 1-unit tap in the middle
        of the array; 10 fF would bring the side-lobe to 45.4 dB.
      - moderate
-     - Budget 2 fF. The 1-unit and 4-unit sub-groups sit next to their switches, and
-       each top-plate route grows with its units.
-     - window bench with the extracted slice (not built yet, pending).
+     - Budget 2 fF. The 1-unit sub-groups sit next to their switches, and each
+       top-plate route grows with its units.
+     - extraction of the drawn pfb_slice0 (per-unit and fixed parts in the README);
+       testmode bench (row window_prediction); window bench (not built, pending).
    * - 9
      - At VDDH = 3.63 V the test path's level shifters put 3.63 V across thick oxide
        rated 3.3 V at 27 C.
      - moderate
      - Thick-oxide devices see at most VDDH, the level of the kit's own I/O
        characterization. The mux gate is driven no higher than VDDH.
-     - benches/stress.sp prints the largest thick-oxide voltage at ff_hot.
+     - stress bench (row thick_oxide at ff_hot).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - 10
-     - The channels bench had one fs/4 phase. With the tone peak on the even taps,
-       Q = 0 for any fs/4 tone, so a dead, missing or sign-swapped Q output passed
-       every row.
+     - Reset held R but not P1, so the units kept their power-up charge, and a test-mode
+       frame straight after reset read tap 0 against 239 units left at those levels
+       (3.75/240 at ff_hot).
      - serious
-     - The bench adds an fs/4 pair 90 degrees later. Each fs/4 gain is the projection
+     - P1 is held on with R during reset and falls at the first rising phi2 after
+       release (doc/notes/reset_clearing.md).
+     - testmode bench: ramped supplies, units of branches 1 to 3 at 0.8 V (P) and 0 V
+       (N), TEST_EN high and select 0 at release in the high phase, first VALID frame
+       read as tap 0 (row coefficients); channels bench: the same start in normal mode
+       with release in the low phase (row first_frame); sequencer bench: reset asserted
+       in mid-frame and released in either phase, once in test mode with select 5.
+   * - 11
+     - Testmode alone costs 117 to 130 CPU minutes and the whole specification 280 to
+       400, which no single-run cap holds.
+     - serious
+     - Frames are cut to what each figure needs (channels from nine frames to four,
+       testmode to its fourteen readings, power to one frame); no simulation runs under
+       pytest.
+     - README table of the CPU time of every run, from the CI run.
+   * - 12
+     - A planted fault in a drawn cell's schematic moves nothing, since the extracted
+       layout is simulated.
+     - serious
+     - A fault in pfb_bootstrap or pfb_slice0 patches the gdstk script and rebuilds the
+       layout; circuit faults go into cells that stay schematic.
+     - planted faults (not built, pending).
+   * - 13
+     - The SFDR row with seeds ran them at the typical corner only.
+     - moderate
+     - The row lists all four corners.
+     - sampling configuration, row sfdr, five seeds at every corner on the extracted
+       bootstrap and slice.
+   * - 14
+     - A crossed corner added to the main configuration would bind every locked row
+       there, some 50 to 75 CPU minutes a corner.
+     - moderate
+     - Crossed corners live in a configuration of their own with block benches only.
+     - signoff/iwaku_crossed.toml, run by `make crossed`; results in
+       doc/crossed_corners.md.
+
+Review cases
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The channels bench had one fs/4 phase. With the tone peak on the even taps, Q = 0
+       for any fs/4 tone, so a dead, missing or sign-swapped Q output passed every row.
+     - serious
+     - The bench adds an fs/4 tone 90 degrees later. Each fs/4 gain is the projection
        of I + jQ on the expected phasor (real sampling instant included), so a dead,
-       swapped or inverted I or Q gives a low or negative gain, and the worst of the
-       two phases is taken for gain and isolation.
-     - channels bench (gain_1i_db, gain_1q_db, ch1_gain_db);
-       tests/test_channels.py checks dead, swapped and inverted outputs.
+       swapped or inverted I or Q gives a low or negative gain.
+     - channels bench (gain_1i_db, gain_1q_db, ch1_gain_db); tests/test_channels.py
+       checks dead, swapped and inverted outputs.
+   * - 16
+     - Isolation was taken from each tone less its inverse, which cancels every
+       even-order product, and the second harmonic of an fs/4 tone lands on DC and fs/2.
+     - moderate
+     - Each tone frame is taken against one zero-input frame, and the worst leak over
+       tone phase is the root sum of squares of the two quadrature tones' leaks.
+     - channels bench (row isolation); tests/test_channels.py.
+   * - 17
+     - Blocks were shown only at the four locked corners; the ranges also allow slow
+       devices at the high supply, fast devices at the low supply and hot, passives
+       against transistors, and sf and fs.
+     - moderate
+     - The block benches and the project's own rows run at those crossings too.
+     - signoff/iwaku_crossed.toml (`make crossed`), table in doc/crossed_corners.md.
+
+Floorplan review
+----------------
+
+The floorplan of the sampling core (doc/floorplan.md) was reviewed before drawing, with
+the kit's cmim geometry, its DRC deck and Magic's extraction values, and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Neighbouring top plates of different groups at a 5.23 um pitch sit 1.45 um apart,
+       below the 1.64 um TopMetal1 space, and a row of alternating groups cannot be
+       strapped on one layer.
+     - serious
+     - One sub-group a row, its plates joined by one TopMetal1 strip, a VSS TopMetal1
+       line between rows; tap 4 on rows 0, 3, 4, 7, 9 so both 29-unit groups share one
+       centroid; each row fed by its own switch fingers.
+     - DRC and LVS of pfb_slice0 in the sampling configuration.
+   * - F2
+     - A strap per unit far above the schematic's 0.04 fF, and unequal between
+       sub-groups, gave taps 4 and 8 about 31.5 units (33.8 dB side-lobe).
+     - serious
+     - The route per unit is the same by construction in every sub-group, and the
+       schematics of slices 1 to 3 carry the extracted figure.
+     - extraction of pfb_slice0, route per unit of each sub-group (README); testmode
+       bench (row window_prediction).
+   * - F3
+     - Tap 4 and tap 8 couple 15 to 33 fF, which adds 0.6 to 1.3 units to tap 8.
+     - serious
+     - A VSS TopMetal1 line between every two shapes of different sub-groups.
+     - extracted tap-4 to tap-8 coupling (README).
+   * - F4
+     - The dummy ring between the grid and the spine makes every route cross it: more
+       than 2 fF fixed on every sub-group.
+     - moderate
+     - The ring is open on the spine side, and the 1-unit taps sit at the ends of the
+       column next to the spine.
+     - extracted fixed part of each sub-group (README).
+   * - F5
+     - The gate line was counted twice (bootstrap and pfb_top) and, once drawn, the route
+       between the cells was in neither.
+     - moderate
+     - The drawn cells carry their own wiring; pfb_top and the sampler bench carry 20 fF
+       a line for the route between the cells.
+     - sampler bench on the extracted cells (row sfdr in both configurations).
+   * - F6
+     - The bootstrap's rule kept the bottom plate short, but the node that divides the
+       boost is BOOT_TOP.
+     - minor
+     - PASS and CHARGE share one n-well on BOOT_TOP at the edge of the capacitor.
+     - extraction of pfb_bootstrap (BOOT_TOP 4.1 fF to VSS); sampler bench.
+   * - F7
+     - Tap 8 as the point image of tap 4 cannot share its centroid exactly with 29 units.
+     - minor
+     - Row order chosen for equal coordinate sums.
+     - layout script prints the coordinate sums; both groups have column sum 70 and row
+       sum 131.
