@@ -19,6 +19,9 @@ JOINS = {
     ("F2", "tap0A"): "F2X0", ("F2", "tap8B"): "F2I", ("F2", "tap5B"): "F2Q", ("F2", "tap2A"): "F2X2",
 }
 OUTPUT_NODES = {"out0": "X0", "out1i": "I", "out1q": "Q", "out2": "X2"}
+# Tap 4 and tap 8 sample on rows with switches of their own, read on a 5-unit row. The rows' kT/C charges
+# are independent, so the group's voltage variance is the row's times its share of the units.
+ROW_SHARE = {"S4A": 5 / 29, "S8B": 5 / 29}
 
 
 def measured(log):
@@ -59,7 +62,8 @@ def main():
         if step.phase not in COUNTED and not step.phase.startswith("S"):
             noisy.append(replace(step, variance=0.0))
         elif step.kind == "sample":
-            noisy.append(replace(step, variance=2 * variance[f"{step.phase}{first[-1]}"]))
+            name = f"{step.phase}{first[-1]}"
+            noisy.append(replace(step, variance=2 * variance[name] * ROW_SHARE.get(name, 1.0)))
         elif step.phase == "R":
             noisy.append(replace(step, variance=2 * variance[f"R{first[3:]}"]))
         elif step.phase == "RO":

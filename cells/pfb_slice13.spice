@@ -49,20 +49,20 @@ XC9BN T9BN VSS cap_cmim w=4.03u l=4.03u m=19
 
 * WIRE ESTIMATES
 * Drawn like branch 0: one sub-group a row of up to six units, so a top plate carries its
-* extracted 1.54 fF a unit and a 1.9 fF stub a row to its switches
-CW1AP T1AP VSS 8.06f
-CW5AP T5AP VSS 49.54f
-CW5BP T5BP VSS 20.74f
-CW9BP T9BP VSS 36.86f
-CW1AN T1AN VSS 8.06f
-CW5AN T5AN VSS 49.54f
-CW5BN T5BN VSS 20.74f
-CW9BN T9BN VSS 36.86f
+* extracted 1.545 fF a unit and a 1.89 fF stub a row to its switches
+CW1AP T1AP VSS 8.07f
+CW5AP T5AP VSS 49.62f
+CW5BP T5BP VSS 20.77f
+CW9BP T9BP VSS 36.91f
+CW1AN T1AN VSS 8.07f
+CW5AN T5AN VSS 49.62f
+CW5BN T5BN VSS 20.77f
+CW9BN T9BN VSS 36.91f
 * half bus, as extracted on branch 0
 CWAP AP VSS 27.5f
-CWBP BP VSS 27.5f
+CWBP BP VSS 27.0f
 CWAN AN VSS 27.5f
-CWBN BN VSS 27.5f
+CWBN BN VSS 27.0f
 * gate lines across the array, as the longest of branch 0
 CWGP1 GP1 VSS 30f
 CWGP5 GP5 VSS 30f

@@ -46,20 +46,20 @@ XC10BN T10BN VSS cap_cmim w=4.03u l=4.03u m=10
 
 * WIRE ESTIMATES
 * Drawn like branch 0: one sub-group a row of up to six units, so a top plate carries its
-* extracted 1.54 fF a unit and a 1.9 fF stub a row to its switches
-CW2AP T2AP VSS 19.2f
-CW6AP T6AP VSS 38.4f
-CW6BP T6BP VSS 38.4f
-CW10BP T10BP VSS 19.2f
-CW2AN T2AN VSS 19.2f
-CW6AN T6AN VSS 38.4f
-CW6BN T6BN VSS 38.4f
-CW10BN T10BN VSS 19.2f
+* extracted 1.545 fF a unit and a 1.89 fF stub a row to its switches
+CW2AP T2AP VSS 19.23f
+CW6AP T6AP VSS 38.46f
+CW6BP T6BP VSS 38.46f
+CW10BP T10BP VSS 19.23f
+CW2AN T2AN VSS 19.23f
+CW6AN T6AN VSS 38.46f
+CW6BN T6BN VSS 38.46f
+CW10BN T10BN VSS 19.23f
 * half bus, as extracted on branch 0
 CWAP AP VSS 27.5f
-CWBP BP VSS 27.5f
+CWBP BP VSS 27.0f
 CWAN AN VSS 27.5f
-CWBN BN VSS 27.5f
+CWBN BN VSS 27.0f
 * gate lines across the array, as the longest of branch 0
 CWGP2 GP2 VSS 30f
 CWGP6 GP6 VSS 30f
