@@ -71,9 +71,9 @@ set bootv = $&boot_v
 let kick_v = v(kickref)
 set kickv = $&kick_v
 * Single-sided rms integrated to 100 GHz: on the node itself for a sample or reset, across the opening
-* switch (bus to bus, or bus to output) for a join. The N side is alike and independent. Branch 0's
-* groups of 29 units are drawn as rows of five and six units, each with its own switches, so their
-* samples are read on one 5-unit row and scaled by noise_post.py.
+* switch (unit node to unit node) for a join. The N side is alike and independent. Branch 0's groups of
+* 29 units are drawn as rows of five and six units, each with its own switches, so their samples are read
+* on one 5-unit row and scaled by noise_post.py, and their joins are read on that row.
 * S0A
 alter vg0 dc = $bootv
 noise v(xs0.t0ap) vip dec 10 1k 100g
@@ -232,103 +232,103 @@ echo "noise_rms ROX2 $&rms"
 alter vrol dc = 0
 alter vp1l dc = $kickv
 alter vp2l dc = $kickv
-noise v(z0ap, z0bp) vip dec 10 1k 100g
+noise v(xs0.t4ap, xs0.t8bp) vip dec 10 1k 100g
 let rms = noise58.onoise_total
 echo "noise_rms P20 $&rms"
 * P21
 alter vp1l dc = $kickv
 alter vp2l dc = $kickv
-noise v(z1ap, z1bp) vip dec 10 1k 100g
+noise v(xs1.t5ap, xs1.t9bp) vip dec 10 1k 100g
 let rms = noise60.onoise_total
 echo "noise_rms P21 $&rms"
 * P22
 alter vp1l dc = $kickv
 alter vp2l dc = $kickv
-noise v(z2ap, z2bp) vip dec 10 1k 100g
+noise v(xs2.t6ap, xs2.t6bp) vip dec 10 1k 100g
 let rms = noise62.onoise_total
 echo "noise_rms P22 $&rms"
 * P23
 alter vp1l dc = $kickv
 alter vp2l dc = $kickv
-noise v(z3ap, z3bp) vip dec 10 1k 100g
+noise v(xs3.t9bp, xs3.t5ap) vip dec 10 1k 100g
 let rms = noise64.onoise_total
 echo "noise_rms P23 $&rms"
 * F10A
 alter vp2l dc = 0
 alter vp1l dc = $kickv
 alter vf1l dc = $kickv
-noise v(z0ap, z2ap) vip dec 10 1k 100g
+noise v(xs0.t4ap, xs2.t6ap) vip dec 10 1k 100g
 let rms = noise66.onoise_total
 echo "noise_rms F10A $&rms"
 * F10B
 alter vp1l dc = $kickv
 alter vf1l dc = $kickv
-noise v(z0bp, z2bn) vip dec 10 1k 100g
+noise v(xs0.t8bp, xs2.t6bn) vip dec 10 1k 100g
 let rms = noise68.onoise_total
 echo "noise_rms F10B $&rms"
 * F11A
 alter vp1l dc = $kickv
 alter vf1l dc = $kickv
-noise v(z1ap, z3ap) vip dec 10 1k 100g
+noise v(xs1.t5ap, xs3.t9bp) vip dec 10 1k 100g
 let rms = noise70.onoise_total
 echo "noise_rms F11A $&rms"
 * F11B
 alter vp1l dc = $kickv
 alter vf1l dc = $kickv
-noise v(z1bp, z3bn) vip dec 10 1k 100g
+noise v(xs1.t9bp, xs3.t5an) vip dec 10 1k 100g
 let rms = noise72.onoise_total
 echo "noise_rms F11B $&rms"
 * F2X0
 alter vf1l dc = 0
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
-noise v(z0ap, z1ap) vip dec 10 1k 100g
+noise v(xs0.t4ap, xs1.t5ap) vip dec 10 1k 100g
 let rms = noise74.onoise_total
 echo "noise_rms F2X0 $&rms"
 * F2I
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
-noise v(z0bp, z2bn) vip dec 10 1k 100g
+noise v(xs0.t8bp, xs2.t6bn) vip dec 10 1k 100g
 let rms = noise76.onoise_total
 echo "noise_rms F2I $&rms"
 * F2Q
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
-noise v(z1bp, z3bn) vip dec 10 1k 100g
+noise v(xs1.t9bp, xs3.t5an) vip dec 10 1k 100g
 let rms = noise78.onoise_total
 echo "noise_rms F2Q $&rms"
 * F2X2
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
-noise v(z2ap, z3an) vip dec 10 1k 100g
+noise v(xs2.t6ap, xs3.t9bn) vip dec 10 1k 100g
 let rms = noise80.onoise_total
 echo "noise_rms F2X2 $&rms"
 * OX0
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
 alter vol dc = $kickv
-noise v(z0ap, out0p) vip dec 10 1k 100g
+noise v(xs0.t4ap, out0p) vip dec 10 1k 100g
 let rms = noise82.onoise_total
 echo "noise_rms OX0 $&rms"
 * OI
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
 alter vol dc = $kickv
-noise v(z0bp, out1ip) vip dec 10 1k 100g
+noise v(xs0.t8bp, out1ip) vip dec 10 1k 100g
 let rms = noise84.onoise_total
 echo "noise_rms OI $&rms"
 * OQ
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
 alter vol dc = $kickv
-noise v(z1bn, out1qp) vip dec 10 1k 100g
+noise v(xs1.t9bn, out1qp) vip dec 10 1k 100g
 let rms = noise86.onoise_total
 echo "noise_rms OQ $&rms"
 * OX2
 alter vp1l dc = $kickv
 alter vf2l dc = $kickv
 alter vol dc = $kickv
-noise v(z2ap, out2p) vip dec 10 1k 100g
+noise v(xs2.t6ap, out2p) vip dec 10 1k 100g
 let rms = noise88.onoise_total
 echo "noise_rms OX2 $&rms"
 .endc

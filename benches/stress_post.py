@@ -16,6 +16,9 @@ PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
 GROUND = ("0", "gnd")
 
 START = 91e-9           # cycle 0 of the second frame
+# The kit's own standard cells of the sequencer run between the core rails, and their inner nets are not
+# saved; they are counted and left out by name.
+KIT_LOGIC = "xdut.xseq."
 
 
 # NETLIST
@@ -174,7 +177,8 @@ def save_cards(devices, width=8):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    devices = mos_devices(run / "run.sp")
+    everything = mos_devices(run / "run.sp")
+    devices = [device for device in everything if not device[0].startswith(KIT_LOGIC)]
 
     # Regenerates the deck's save list after a cell gains a device or a net
     if sys.argv[1:] == ["--save-list"]:
@@ -206,7 +210,7 @@ def main():
     }
     (run / "stress.json").write_text(json.dumps(figures, indent=1))
 
-    print(f"devices checked: {len(devices)}")
+    print(f"devices checked: {len(devices)}, kit-cell sequencer devices left out: {len(everything) - len(devices)}")
     print(describe("thin-oxide worst", thin))
     print(describe("thick-oxide worst", thick))
     print(f"thin_max_v = {thin['volts']:.4f}")

@@ -64,16 +64,16 @@ XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 XCBR RL RK cap_cmim w=19.0u l=19.0u
 * 240 um of sharing switch
 XCBP1 P1L P1K cap_cmim w=29.5u l=29.5u
-* 16 um of output reset
-XCBRO ROL ROK cap_cmim w=14.5u l=14.5u
+* 16 um of output reset, sized for the same kick share as F1 and F2
+XCBRO ROL ROK cap_cmim w=10.5u l=10.5u
 * 160 um of half bridge
 XCBP2 P2L P2K cap_cmim w=25.0u l=25.0u
 * 128 um of stage-1 switch
 XCBF1 F1L F1K cap_cmim w=23.5u l=23.5u
 * 128 um of stage-2 switch
 XCBF2 F2L F2K cap_cmim w=23.5u l=23.5u
-* 32 um of output switch
-XCBO OL OK cap_cmim w=16.0u l=16.0u
+* 32 um of output switch, sized for the same kick share as F1 and F2
+XCBO OL OK cap_cmim w=11.9u l=11.9u
 
 * TEST PATH
 XTM OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N MUXP MUXN
