@@ -28,13 +28,19 @@ $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/pfb_sequencer_cosim.sv $(RTL)
 
 # LAYOUT
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/pfb_bootstrap.merged.spice
 
 build/gds/pfb_bootstrap.gds: layout/draw.py layout/devices.py layout/bootstrap.py
 	$(PYTHON_EXE) layout/draw.py pfb_bootstrap $@
 
 build/gds/pfb_slice0.gds: layout/draw.py layout/devices.py layout/slice0.py
 	$(PYTHON_EXE) layout/draw.py pfb_slice0 $@
+
+# The whole-circuit decks carry 26 bootstrap generators, so they take the extracted one with its fingers
+# merged; the sampling configuration judges Magic's own extraction.
+build/extracted/pfb_bootstrap.merged.spice: build/gds/pfb_bootstrap.gds cells/pfb_bootstrap.spice flow/merge_fingers.py
+	signoff extract signoff/iwaku_sampler.toml pfb_bootstrap --out build/extract --to build/extracted
+	$(PYTHON) flow/merge_fingers.py build/extracted/pfb_bootstrap.spice $@
 
 # TESTS AND SIGN-OFF
 test: build layout

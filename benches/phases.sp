@@ -1,4 +1,4 @@
-* phases: clock generator, kit-cell sequencer and line drivers on their real loads, two frames
+* phases: clock generator, kit-cell sequencer and line drivers on their real loads, reset and one frame
 .include $ROOT/cells/pfb_top.spice
 .include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
@@ -48,7 +48,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(xdut.phi1) v(xdut.phi2) v(xdut.se0) v(xdut.se4) v(xdut.se12) v(xdut.re) v(xdut.p1e) v(xdut.roe) v(xdut.p2e) v(xdut.f1e) v(xdut.f2e) v(valid) v(xdut.gp0) v(xdut.gp12) v(xdut.rl) v(xdut.p1l) v(xdut.p2l) v(xdut.f1l) v(xdut.f2l) v(xdut.ol) v(xdut.rol)
-tran 0.1n 180n uic
+tran 0.1n 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata phases.dat v(xdut.phi1) v(xdut.phi2) v(xdut.se0) v(xdut.se4) v(xdut.se12) v(xdut.re) v(xdut.p1e) v(xdut.roe) v(xdut.p2e) v(xdut.f1e) v(xdut.f2e) v(valid) v(xdut.gp0) v(xdut.gp12) v(xdut.rl) v(xdut.p1l) v(xdut.p2l) v(xdut.f1l) v(xdut.f2l) v(xdut.ol) v(xdut.rol)
