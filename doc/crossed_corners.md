@@ -32,5 +32,5 @@ An empty cell is a corner that the row does not run at, with the reason in the c
 
 ## Misses
 
-- The P1 and P2 drivers reach 1.666 V gate to drain at ss_cold_high (slow devices at the high supply and -40 C), above the 1.65 V that the process specification sets at 125 C. The kick is a share of VCM on top of VDD, and at -40 C the slow devices' junctions and gates load the line less, so the boost capacitor lifts it a little further. We have not found the process specification's thin-oxide limit at -40 C, so the row is held to the 125 C figure and stays open in signoff/pending.
+- The P1 and P2 drivers reach 1.666 V gate to drain at ss_cold_high (slow devices at the high supply and -40 C), above the 1.65 V that the process specification sets at 125 C, against 1.590 V at ff_hot. Why the cold slow corner kicks higher than the hot fast one was not looked into in this run. We have not found the process specification's thin-oxide limit at -40 C either, so the row is held to the 125 C figure and stays open in signoff/pending.
 - The kicked overdrive at ff_hot_low (fast devices at 1.08 V and 125 C) is 0.1501 V, met with no margin. Fast devices at 125 C have a low threshold, but the kick is smallest at the low supply.
