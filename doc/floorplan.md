@@ -25,3 +25,26 @@ One cell is drawn and used 26 times. The 1 pF boot capacitor (one cap_cmim of 25
 | Fixed parasitic of a sub-group (route from its group to its switches) | 2 fF |
 | Half bus, each | 5 % of 750 fF |
 | Gate line inside the slice | within the 30 fF that the schematic estimated for the whole line |
+
+## As drawn
+
+The review of this floorplan (doc/design_review.rst, rows F1 to F7) changed the slice as follows, and the cells were drawn that way.
+
+- Each side is a 10 by 6 grid with one sub-group a row. Tap 4 holds rows 0, 3, 4, 7 and 9 and tap 8 the others, with one dummy in the outer column of rows 1 and 7, so both groups have column sum 70 and row sum 131 and share one centroid.
+- A row's top plates are one TopMetal1 strip, and a VSS TopMetal1 line runs between rows.
+- Every row is its own node with its own sampling and sharing fingers at the spine end (doc/notes/slice0_row_nodes.md).
+- The dummy ring is open on the spine side, and taps 0 and 12 sit at the ends of the column next to the spine.
+
+| Cell | Area | Extracted wiring |
+|---|---|---|
+| pfb_bootstrap | 28.2 um x 43.7 um, 1,233 um2 | 91.9 fF |
+| pfb_slice0 | 122.5 um x 125.5 um, 15,374 um2 | 809.2 fF |
+
+| Node of pfb_slice0 | Route a unit | Fixed part |
+|---|---|---|
+| every row of taps 4 and 8 | 1.545 fF | 1.89 fF |
+| taps 0 and 12 | 1.544 fF | 1.90 fF |
+| half bus AP, AN / BP, BN | | 27.5 / 27.0 fF |
+| gate line GP4 / GP8 / GP0 / GP12 | | 29.6 / 28.1 / 15.9 / 13.7 fF |
+
+(Extraction by signoff on private configurations of the two cells, with a second layout that has one unit more in every row to separate the two parts. The areas and total wiring are the pex figures of the same runs.)
