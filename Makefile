@@ -67,10 +67,10 @@ pending:
 	@cat signoff/pending
 
 # MAIN JOB
-# The whole circuit at one corner from a ramped start-up over four frames, with the outputs plotted
+# The whole circuit at one corner over two frames with an fs/4 tone (the power bench), outputs plotted
 demo: build layout deps
-	signoff sim signoff/iwaku.toml channels --corner $(CORNER)
-	$(PYTHON) benches/plot_outputs.py build/signoff/iwaku.sim.channels/spec/channels/$(CORNER)/channels.dat build/outputs_$(CORNER).png
+	signoff sim signoff/iwaku.toml power --corner $(CORNER)
+	$(PYTHON) benches/plot_outputs.py build/signoff/iwaku.sim.power/spec/power/$(CORNER)/outputs.dat build/outputs_$(CORNER).png
 
 deps:
 	$(PYTHON) -m pip install --quiet numpy matplotlib

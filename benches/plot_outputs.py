@@ -27,12 +27,12 @@ def main(source, target):
         axis.fill_between(time, 0, 1, where=held, color="0.9", transform=axis.get_xaxis_transform())
         axis.set_ylabel(f"{label}\n(mV)")
     axes[-1].set_xlabel("time (ns); shaded: VALID")
-    figure.suptitle("Differential input and outputs: zero, DC with fs/2, fs/4 at 0 and 90 degrees")
+    figure.suptitle("Differential input and outputs, an fs/4 tone at half scale")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_outputs.py CHANNELS_DAT PNG")
+        raise SystemExit("usage: plot_outputs.py OUTPUTS_DAT PNG")
     main(sys.argv[1], sys.argv[2])

@@ -51,7 +51,8 @@ CTN toutn 0 5p
 .option method=gear klu reltol=1e-2
 .control
 set num_threads=1
-save i(vdd) i(vddh) i(vcm) v(vdd) v(vddh) v(vcm0)
+save i(vdd) i(vddh) i(vcm) v(vdd) v(vddh) v(vcm0) v(stim) v(valid)
++ v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n)
 tran 0.1n 171n uic
 * supply powers in mW over frame 1, after the start-up frame
 let pvdd_t = -v(vdd)*i(vdd)*1e3
@@ -67,5 +68,9 @@ echo "power_vdd_mw = $&pvdd"
 echo "power_vddh_mw = $&pvddh"
 echo "power_vcm_mw = $&pvcm"
 echo "power_mw = $&ptotal"
+* outputs for make demo
+set wr_singlescale
+set wr_vecnames
+wrdata outputs.dat v(stim) v(valid) v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n)
 .endc
 .end
