@@ -43,9 +43,12 @@ build/extracted/pfb_bootstrap.merged.spice: build/gds/pfb_bootstrap.gds cells/pf
 	$(PYTHON) flow/merge_fingers.py build/extracted/pfb_bootstrap.spice $@
 
 # TESTS AND SIGN-OFF
+# The sampling configuration's short runs fill the cores that testmode's four long runs leave idle.
 test: build layout
 	status=0; $(PYTHON) -m pytest tests -q || status=$$?; \
-	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	signoff run signoff/iwaku_sampler.toml -j 3 > build/iwaku_sampler.log 2>&1 & sampler=$$!; \
+	signoff run signoff/iwaku.toml -j 8 || status=$$?; \
+	wait $$sampler || status=$$?; cat build/iwaku_sampler.log; \
 	$(PYTHON) benches/run_times.py build/signoff/iwaku build/signoff/iwaku_sampler || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

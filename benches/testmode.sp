@@ -13,22 +13,23 @@ RCM  vcm0 vcm 5
 .include $ROOT/benches/unit_levels.inc
 
 * CLOCK AND CONTROLS
-* Reset is released in the high phase, with TEST_EN high and select 0, so frame 0, the first that VALID
-* marks, reads tap 0. Cycle 0 of frame j opens at 11 ns + 80 ns j. Select j is set 39 ns before frame j
-* and latched in cycle 15 of frame j - 1; frame 13 fires no tap.
+* Reset is held for three clock cycles after the supplies are up and released in the high phase with
+* TEST_EN high and select 0, so frame 0, the first that VALID marks, reads tap 0. Cycle 0 of frame j opens
+* at 26 ns + 80 ns j. Select j is set 39 ns before frame j and latched in cycle 15 of frame j - 1; frame 13
+* fires no tap.
 VCK  ck0 0 PULSE(0 {vdd} 0.95n 100p 100p 2.4n 5n)
 RCK  ck0 clk 50
-VRST rst0 0 PWL(0 0 2.15n 0 2.25n {vdd})
+VRST rst0 0 PWL(0 0 17.15n 0 17.25n {vdd})
 RRST rst0 rst_n 50
 VTE  te0 0 PWL(0 0 1.5n {vdd})
 RTE  te0 test_en 50
-VTS0 ts00 0 PWL(0 0 41n 0 41.1n {vdd} 121n {vdd} 121.1n 0 201n 0 201.1n {vdd} 281n {vdd} 281.1n 0 361n 0
-+ 361.1n {vdd} 441n {vdd} 441.1n 0 521n 0 521.1n {vdd} 601n {vdd} 601.1n 0 681n 0 681.1n {vdd} 761n {vdd}
-+ 761.1n 0 841n 0 841.1n {vdd} 921n {vdd} 921.1n 0 1001n 0 1001.1n {vdd})
-VTS1 ts10 0 PWL(0 0 121n 0 121.1n {vdd} 281n {vdd} 281.1n 0 441n 0 441.1n {vdd} 601n {vdd} 601.1n 0
-+ 761n 0 761.1n {vdd} 921n {vdd} 921.1n 0)
-VTS2 ts20 0 PWL(0 0 281n 0 281.1n {vdd} 601n {vdd} 601.1n 0 921n 0 921.1n {vdd})
-VTS3 ts30 0 PWL(0 0 601n 0 601.1n {vdd})
+VTS0 ts00 0 PWL(0 0 56n 0 56.1n {vdd} 136n {vdd} 136.1n 0 216n 0 216.1n {vdd} 296n {vdd} 296.1n 0 376n 0
++ 376.1n {vdd} 456n {vdd} 456.1n 0 536n 0 536.1n {vdd} 616n {vdd} 616.1n 0 696n 0 696.1n {vdd} 776n {vdd}
++ 776.1n 0 856n 0 856.1n {vdd} 936n {vdd} 936.1n 0 1016n 0 1016.1n {vdd})
+VTS1 ts10 0 PWL(0 0 136n 0 136.1n {vdd} 296n {vdd} 296.1n 0 456n 0 456.1n {vdd} 616n {vdd} 616.1n 0
++ 776n 0 776.1n {vdd} 936n {vdd} 936.1n 0)
+VTS2 ts20 0 PWL(0 0 296n 0 296.1n {vdd} 616n {vdd} 616.1n 0 936n 0 936.1n {vdd})
+VTS3 ts30 0 PWL(0 0 616n 0 616.1n {vdd})
 RTS0 ts00 ts0 50
 RTS1 ts10 ts1 50
 RTS2 ts20 ts2 50
@@ -64,7 +65,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
-tran 0.1n 1170n uic
+tran 0.1n 1185n uic
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
