@@ -9,9 +9,10 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
                  |                                                    |
                  v                                                    v
      26 x pfb_bootstrap (tap n, P/N) ---GPn/GNn--->  +------------------------------+
-                                                     | pfb_slice0  taps 0 4 8 12    |
-     7 x pfb_boostdrv (R P1 RO P2 F1 F2 O)           | pfb_slice13 taps 1 5 9       |
-        kicked lines ---------------------------->   | pfb_slice2  taps 2 6 10      |
+     (drawn)                                         | pfb_slice0  taps 0 4 8 12    |
+     7 x pfb_boostdrv (R P1 RO P2 F1 F2 O)           |   (drawn)                    |
+        kicked lines ---------------------------->   | pfb_slice13 taps 1 5 9       |
+                                                     | pfb_slice2  taps 2 6 10      |
                                                      | pfb_slice13 taps 11 7 3      |
                                                      +--------------+---------------+
                                                                     | 8 half buses a side
@@ -24,50 +25,91 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
+Figures from the clean-clone run of commit f82a0ee (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), except the testmode rows, which are from the testmode bench alone after its start-up was corrected (`signoff sim signoff/iwaku.toml testmode`, all four corners, called "testmode run"). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
+
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: smallest centre gain | -3 to 0 dB | -1.951 | -1.875 | -1.854 | -2.038 | met |
-| gain_match: spread of the four centre gains | 0.5 dB | 0.018 | 0.024 | 0.024 | 0.018 | met |
-| isolation: channel-1 tone, other channels lower by | 30 dB | 65.0 | 65.3 | 65.5 | 64.5 | met |
-| sfdr: sampling, 0.8 Vpp near fs/2, 200 MHz | 62 dB | 88.0 | 83.4 | 83.8 | 86.8 | met |
-| sfdr_250mhz (stretch) | 62 dB | 87.4 | 82.0 | 82.6 | 84.3 | met |
-| noise: worst channel, differential, without O | 300 uVrms | | 199 | | 222 | met |
-| coefficients: test mode, share of 40/240 | 3 % | 1.04 | 1.01 | 0.87 | 6.87 | open at ff_hot |
-| power: test buffer off | 4 mW | 1.88 | | | | met |
-| sidelobe (model, mismatch), stretch 45 dB | 38 dB | | | | | open: window bench not built |
+| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.045 | -1.960 | -1.965 | -2.124 | met |
+| gain_match: spread of the four centre gains (dB) | 0.5 | 0.053 | 0.042 | 0.046 | 0.055 | met |
+| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.6 | 55.1 | 54.8 | 54.1 | met |
+| sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 83.98 | 79.00 | 77.27 | 88.84 | met |
+| sfdr_250mhz (stretch, sampling configuration) (dB) | 62 | 84.49 | 81.86 | 77.58 | 96.83 | met |
+| sfdr, whole-circuit configuration, nominal (dB) | 62 | 92.5 | 90.2 | 82.6 | 87.9 | met |
+| sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 91.1 | 84.9 | 80.5 | 86.9 | met |
+| noise: worst channel, without O (uVrms) | 300 | | 260 | | 288 | met |
+| coefficients: test mode, share of 40/240 (%), testmode run | 3 | 1.15 | 0.68 | 0.95 | 1.24 | met |
+| window_prediction (project's own): predicted side-lobe (dB), testmode run | 55 | 50.1 | 52.6 | 50.5 | 49.9 | open |
+| power: test buffer off (mW) | 4 | 1.73 | | | | met |
+| first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.17 | 0.15 | 0.14 | 0.18 | met |
+| sidelobe (model, mismatch), stretch 45 dB | 38 | | | | | open: window bench not built |
 | model_agreement: channel-1 gain | 0.5 dB | | | | | open: model not built |
 | logic_bench, logic_reset | 0 | | | | | open: logic bench not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns | | | | | open: flow not built |
 
-The centre gains of the four channels at tt are -1.934 dB (DC), -1.942 dB (I), -1.933 dB (Q) and -1.951 dB (fs/2). With the O opening counted, the noise is 372 uVrms at ss_hot and 416 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
+The centre gains at tt are -2.045 dB (DC), -2.009 dB (I), -1.992 dB (Q) and -1.992 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
 
-Every figure above is from the schematic (no block is drawn yet) and comes from the CI run described under "Run times", `signoff run signoff/iwaku.toml` on a clean clone. The side-lobe, model agreement, logic bench and flow rows have no bench yet and are open in signoff/pending, with every other item not met or not built.
+The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.487 ns and line gap at least 0.327 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.640 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6345 V (3.635 V); the test mux's gates within 84 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
+
+## Drawn cells
+
+| Cell | Size | Area | Extracted wiring | DRC | LVS |
+|---|---|---|---|---|---|
+| pfb_bootstrap | 28.2 um x 43.7 um | 1,233 um2 | 91.9 fF | clean | 27 devices, 6 ports match |
+| pfb_slice0 | 122.5 um x 125.5 um | 15,374 um2 | 809.2 fF | clean | 82 devices, 17 ports match |
+
+(Areas and wiring from the sampling configuration in the CI run; DRC is the kit's KLayout deck, LVS is Magic and netgen, both through signoff.) Every row of branch 0 carries 1.545 fF of route a unit and a 1.89 fF stub, and the half buses 27.5 and 27.0 fF (doc/floorplan.md). The layouts are drawn in doc/plots/layout_pfb_bootstrap.png and doc/plots/layout_pfb_slice0.png.
 
 ## Changes from the plan
 
-- Sampling switches are 0.5 um a unit, not 0.25 um. The bootstrapped gate is only half up 0.33 ns into the window at ss, so the smaller switch left 0.16 % of tracking residue (doc/notes/sampling_switch_width.md).
-- The whole-circuit decks run the sequencer as its synthesized kit-cell netlist, not through d_cosim. Icarus cannot follow ngspice back over a rejected time step, which the CI-length runs need (doc/notes/cosim_time_reversal.md). The d_cosim view has its own check in pytest.
-- The kicked line driver times its kick from the line itself, so one cell serves every line load. Its boost capacitor sits in pfb_top, sized per line.
-- The clock generator's gap chain uses L = 0.28 um, and the feedback input of each NOR sits at the supply end (doc/notes/clkgen_gap.md, doc/notes/clkgen_feedback_undershoot.md).
-- The test mux level shifters get an overlapped drive (doc/notes/testmux_shifter_overlap.md).
+- P1 is held on with R while RST_N is low, so reset clears every unit to VCM and the first frame that VALID marks is right (doc/notes/reset_clearing.md). RST_N must stay low for at least one clock cycle.
+- P2 is a level from the rising phi2 of cycle 12 to that of cycle 13, and its driver's window input is tied high. In the phi2 window of cycle 13 alone the bridge left 0.18 to 0.29 % of a step at the slow corners (doc/notes/half_bridge_settling.md). ro_en and p2_en are now one register, so synthesis adds an output buffer.
+- Branch 0 is drawn with one sub-group a row and every row its own node with its own switch fingers (doc/notes/slice0_row_nodes.md). Branches 1 to 3 stay schematic and carry the wire loads extracted from branch 0 (1.545 fF a unit, 1.89 fF a row of up to six units, 27.5 and 27.0 fF a half bus, 30 fF a gate line).
+- The clock generator's gap is an rppd and gate-capacitance RC, and its PHI2 buffer is scaled to the lighter PHI2 load (doc/notes/clkgen_gap_loads.md).
+- The test-mux level shifters have cascoded pull-downs and a holding pair (doc/notes/testmux_shifter_cascode.md), and the RO and O boost capacitors are sized from their lines (doc/notes/kick_level_small_lines.md).
+- The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
+- The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).
+
+## Logic and transistors
+
+The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard cells for the whole-circuit decks, and checked in Icarus against the phase table on both views (benches/tb_pfb_sequencer.sv) and through d_cosim. The test-mux select decode, the level shifters and the line drivers' enable gates stay hand-drawn transistors, because they sit inside analog cells on their own supplies and edges (the decode drives the 3.3 V shifters through an overlap stage, the drivers AND the enable with the clock window).
 
 ## Run times
 
-The CI run on a clean clone with an empty HOME (`bash .ci/run`, 8 cores) took 3885 s: 17 minutes of pytest (the phases, boost and stress runs among them) and 47.5 minutes of `signoff run`, whose longest benches are the whole-circuit testmode runs (1200 ns each). One whole-circuit frame (80 ns, kit-cell sequencer, gear with reltol 1e-2 and KLU) took 235 s at tt, 216 s at ss_cold and 223 s at ff_hot in that run's channels bench (nine frames in 35.2, 32.4 and 33.5 minutes, four corners in parallel).
+The clean-clone run took 6,567 s (109 minutes) with an empty HOME on 8 cores, and ended SIGNOFF FAIL on the main configuration (coefficients and window_prediction, see Results) and SIGNOFF PASS on the sampling configuration. It ran the two configurations one after the other; `make test` now runs the sampling configuration beside the main one, on three cores. Beside that run the machine also carried the crossed-corner run, four testmode runs and the demo, up to 16 runs on 8 cores, so the minutes below are the wall time of each run under that load and overstate its CPU time (a sampler run takes about 1 minute of one core on an idle machine, against about 10 below). The main configuration alone took 74 minutes, most of it the four testmode runs, which signoff starts after the channels, sampler and noise runs.
 
-That run ended SIGNOFF FAIL on one item that was not yet listed, the coefficients row at ff_hot (6.87 %). It is now in signoff/pending with its figures. The run was not repeated after that change.
+| Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| iwaku | boost |  | 0.5 | 0.5 | 0.5 |  | 1.4 |
+| iwaku | channels | 28.0 | 25.3 | 27.4 | 25.8 |  | 106.4 |
+| iwaku | clkgen | 0.9 | 0.7 | 0.7 | 0.8 | 15 more runs, 12.2 | 15.3 |
+| iwaku | noise |  | 0.1 |  | 0.1 |  | 0.2 |
+| iwaku | phases | 5.5 | 4.8 | 5.4 | 4.9 |  | 20.6 |
+| iwaku | power | 9.0 |  |  |  |  | 9.0 |
+| iwaku | rocheck |  | 0.5 | 0.5 |  | 1 more runs, 0.5 | 1.5 |
+| iwaku | sampler | 10.4 | 9.9 | 10.3 | 10.0 | 4 more runs, 29.8 | 70.4 |
+| iwaku | sequencer_cosim | 1.1 |  |  |  |  | 1.1 |
+| iwaku | settling |  | 1.2 | 1.2 |  |  | 2.4 |
+| iwaku | stress |  |  |  |  | 1 more runs, 22.4 | 22.4 |
+| iwaku | testmode | 56.4 | 48.8 | 56.1 | 52.0 |  | 213.4 |
+| iwaku | testmux | 1.3 | 1.3 | 1.3 | 1.2 |  | 5.2 |
+| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 273.8 |
+| all | | | | | | | 743 |
+
+The whole circuit holds about 4,300 devices with the extracted bootstrap generators as Magic writes them and about 2,600 with their fingers merged (doc/notes/bootstrap_fingers.md). A 14-frame testmode run is the longest single run: after its start-up fix each corner took 62 to 69 minutes on its own (testmode run), so CI is expected at 90 to 100 minutes on 8 cores as the benches stand, against the 50 minutes aimed at; signoff/pending lists it.
 
 ## Commands
 
-The main job, on a fresh machine: the whole circuit over nine frames at the typical corner, with the four outputs plotted to build/outputs_tt.png.
+The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. It took 9.1 minutes on one core here.
 
     make demo
 
-The tests, as CI runs them (build from source, pytest, the whole sign-off run, the open items):
+The tests, as CI runs them (build from source, draw and extract the layouts, pytest, the whole sign-off run of both configurations, the open items):
 
     make test
 
-The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog and Yosys with read_slang. .ci/run installs the Python packages and runs `make test`.
+`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI.
+
+The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Magic and netgen (through signoff), and a Python with the klayout module in $PYTHON_EXE, into which .ci/run installs gdstk. .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
@@ -75,9 +117,10 @@ The sign-off command `signoff` is a tool this project needs. It is installed on 
 |---|---|
 | cells/ | one SPICE subcircuit a block, hierarchy in pfb_top |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts and the sequencer testbench |
 | iwaku/ | measurement code, charge equations and tester procedure (Python) |
-| flow/ | synthesis of the sequencer to kit cells |
-| signoff/ | sign-off configuration, the copy of the locked limits, open items |
-| doc/ | design review table, design notes |
+| layout/ | the gdstk script that draws pfb_bootstrap and pfb_slice0 with the kit's PCells, and the layout plot |
+| flow/ | synthesis of the sequencer to kit cells, the merge of the extracted bootstrap's fingers |
+| signoff/ | sign-off configurations, the copies of the locked limits, open items |
+| doc/ | design review table, floorplan, crossed corners, design notes, plots |
 | tests/ | pytest tests, test inputs in tests/cases/ |
