@@ -63,7 +63,9 @@ def snap(value):
 
 
 def _kit_path():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("layout: PDK_ROOT is not set")
+    root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     for folder in (root, root + "/pycell4klayout-api/source/python"):
         if folder not in sys.path:
             sys.path.insert(0, folder)
