@@ -12,4 +12,4 @@ P1 is now held on with R during reset (its register resets to 1) and falls at th
 
 ## Bench fault found in the clean-clone run
 
-The first testmode deck with this start-up released RST_N at 2.2 ns, 0.7 ns after the supplies reached their level and inside the first phi1 window, so no whole window of reset came after the ramp. In the clean-clone CI run tap 0 then read 1.27/240 (tt), 13.9/240 (ss_hot), 2.54/240 (ss_cold) and 1.24/240 (ff_hot), and the coefficients row failed at ss_hot (32.2 %). The channels deck, which releases at 3.5 ns after a whole phi1 window, gave a first frame within 0.18 mV at every corner in the same run. The testmode deck now holds RST_N low for three clock cycles after the ramp.
+The first testmode deck with this start-up released RST_N at 2.2 ns, 0.7 ns after the supplies reached their level and inside the first phi1 window, so no whole window of reset came after the ramp. In the clean-clone CI run tap 0 then read 1.27/240 (tt), 13.9/240 (ss_hot), 2.54/240 (ss_cold) and 1.24/240 (ff_hot), and the coefficients row failed at ss_hot (32.2 %). The channels deck, which releases at 3.5 ns, after the end of the first phi1 window (which opens during the ramp), gave a first frame within 0.18 mV at every corner in the same run. The testmode deck now holds RST_N low for three clock cycles after the ramp.
