@@ -14,7 +14,7 @@ CONFIGS = signoff/iwaku.toml signoff/iwaku_sampler.toml
 all: build layout
 
 # SEQUENCER
-build: $(BUILD)/pfb_sequencer_cells.spice $(BUILD)/pfb_sequencer_cosim.vvp
+build: $(BUILD)/pfb_sequencer_cells.spice $(BUILD)/pfb_sequencer_events.spice $(BUILD)/pfb_sequencer_cosim.vvp
 
 $(BUILD)/pfb_sequencer_cells.v: $(RTL) flow/synth_sequencer.tcl
 	mkdir -p $(BUILD)
@@ -22,6 +22,10 @@ $(BUILD)/pfb_sequencer_cells.v: $(RTL) flow/synth_sequencer.tcl
 
 $(BUILD)/pfb_sequencer_cells.spice: $(BUILD)/pfb_sequencer_cells.v flow/netlist_to_spice.py
 	$(PYTHON) flow/netlist_to_spice.py $< $@
+
+# The same netlist as ngspice's event-driven gates, for the testmode deck
+$(BUILD)/pfb_sequencer_events.spice: $(BUILD)/pfb_sequencer_cells.v flow/netlist_to_events.py flow/netlist_to_spice.py
+	$(PYTHON) flow/netlist_to_events.py $< $@
 
 $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 	mkdir -p $(BUILD)

@@ -1,6 +1,6 @@
 * testmode: whole circuit in test mode from a ramped start-up, one tap a frame through the test path, then the zero reading
 .include $ROOT/cells/pfb_top.spice
-.include $ROOT/build/rtl/pfb_sequencer_cells.spice
+.include $ROOT/build/rtl/pfb_sequencer_events.spice
 
 .param vcm=0.4 vin=0.4
 
@@ -65,7 +65,10 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(toutp) v(toutn) v(out0p) v(out0n) v(valid)
-tran 0.1n 1185n uic
+* ngspice cuts trtol to 1 whenever event-driven gates are present, which doubles the time points, so the
+* default is restored
+set xtrtol=7
+tran 0.1n 1206n uic
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(toutp) v(toutn) v(out0p) v(out0n) v(valid)

@@ -20,7 +20,9 @@ def main():
     vdd = float(np.max(data["v(valid)"]))
     signals = {"tout": data["v(toutp)"] - data["v(toutn)"],
                "x0": data["v(out0p)"] - data["v(out0n)"]}
-    readings = sample_frames(data["time"], data["v(valid)"], signals, vdd / 2, open_last=True)
+    # TOUT settles on the tester's 5 pF with a time constant of 6 to 8 ns, so it is read late in the window
+    readings = sample_frames(data["time"], data["v(valid)"], signals, vdd / 2, fraction=(0.7, 0.9),
+                             open_last=True)
     if len(readings) < TAPS + 1:
         raise SystemExit(f"testmode: {len(readings)} VALID windows, {TAPS + 1} frames planned")
     readings = readings[:TAPS + 1]

@@ -4,23 +4,24 @@
 + OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N R F1 F2 O RO VCM VSS
 
 * BUS RESETS
-* 4 um: holds the bus at VCM in 0 to 11, and with P1 on clears 750 fF in one phi1 window
-XR0AP Z0AP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR0AN Z0AN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR0BP Z0BP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR0BN Z0BN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR1AP Z1AP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR1AN Z1AN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR1BP Z1BP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR1BN Z1BN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR2AP Z2AP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR2AN Z2AN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR2BP Z2BP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR2BN Z2BN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR3AP Z3AP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR3AN Z3AN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR3BP Z3BP R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XR3BN Z3BN R VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* 8 um: with P1 on, clears a half and its units in the one phi1 window of cycle 15. At 4 um about 6 %
+* stayed on the units at ss_hot, and the next frame read 1.2 % of this one.
+XR0AP Z0AP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR0AN Z0AN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR0BP Z0BP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR0BN Z0BN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR1AP Z1AP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR1AN Z1AN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR1BP Z1BP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR1BN Z1BN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR2AP Z2AP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR2AN Z2AN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR2BP Z2BP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR2BN Z2BN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR3AP Z3AP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR3AN Z3AN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR3BP Z3BP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR3BN Z3BN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * STAGE 1
 * 16 um: the join runs through both halves' sharing switches as well

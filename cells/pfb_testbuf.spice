@@ -9,11 +9,23 @@ XPR REF REF VDDH VDDH sg13_hv_pmos w=10u l=1u ng=2
 * Off state: mirror gate pulled to VDDH, so neither follower draws current
 XPO REF ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 
-* FOLLOWERS
+* INPUT FOLLOWERS
+* The selected output floats once O opens, and a follower's gate-source capacitance would carry the
+* slow 5 pF output's old level onto it (about 4 % of the last frame at tt). This small stage settles its
+* 50 fF in well under a phase, so its gate charge is the same whenever O opens.
+XPAP SP REF VDDH VDDH sg13_hv_pmos w=2u l=1u
+XPAN SN REF VDDH VDDH sg13_hv_pmos w=2u l=1u
+XSAP VSS MUXP SP SP sg13_hv_pmos w=2u l=0.45u
+XSAN VSS MUXN SN SN sg13_hv_pmos w=2u l=0.45u
+* Off state: the stage's wells held at VDDH, since floating they are kicked below ground
+XPSP SP ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+XPSN SN ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+
+* OUTPUT FOLLOWERS
 * Twice the reference current, 200 uA a side: slews 5 pF by 0.2 V in 5 ns
 XPBP TOUTP REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
 XPBN TOUTN REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
 * Bulk on the source: no body effect, so the gain stays near one over the output range
-XSFP VSS MUXP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
-XSFN VSS MUXN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
+XSFP VSS SP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
+XSFN VSS SN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
 .ends pfb_testbuf

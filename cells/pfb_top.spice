@@ -60,8 +60,8 @@ XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 
 * BOOST CAPACITORS
 * Three times the whole line: switch gates, driver junctions (about 70 fF) and wire
-* 64 um of reset switch
-XCBR RL RK cap_cmim w=19.0u l=19.0u
+* 128 um of reset switch
+XCBR RL RK cap_cmim w=23.5u l=23.5u
 * 240 um of sharing switch
 XCBP1 P1L P1K cap_cmim w=29.5u l=29.5u
 * 16 um of output reset, sized for the same kick share as F1 and F2

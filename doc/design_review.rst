@@ -182,6 +182,17 @@ Review cases
      - moderate
      - The block benches and the project's own rows run at those crossings too.
      - signoff/iwaku_crossed.toml (`make crossed`), table in doc/crossed_corners.md.
+   * - 18
+     - The test-mode window leaned (early taps high, late taps low, predicted side-lobe
+       49.9 to 52.6 dB). Each reading held about -3.9 % of the one before it, because
+       the test buffer's follower pumped its gate-source charge onto the floating output
+       while its 5 pF output settled.
+     - moderate
+     - A small input follower in each side of pfb_testbuf carries the output follower's
+       gate, so the selected output sees the same charge at every opening of O
+       (doc/notes/testbuf_kickback.md).
+     - testmode bench (rows coefficients, window_prediction); testmux bench for the new
+       stage's oxide stress.
 
 Floorplan review
 ----------------

@@ -68,10 +68,11 @@ The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on t
 - The test-mux level shifters have cascoded pull-downs and a holding pair (doc/notes/testmux_shifter_cascode.md), and the RO and O boost capacitors are sized from their lines (doc/notes/kick_level_small_lines.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
 - The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).
+- The test buffer has a small input follower ahead of each output follower, so the output follower's gate-source charge no longer reaches the selected output while its 5 pF settles. Each test-mode reading held -3.9 % of the previous one, which leaned the window (doc/notes/testbuf_kickback.md). TOUT sits at about 2.6 V at tt, one more VSG above the output than the plan's 1.4 V.
 
 ## Logic and transistors
 
-The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard cells for the whole-circuit decks, and checked in Icarus against the phase table on both views (benches/tb_pfb_sequencer.sv) and through d_cosim. The test-mux select decode, the level shifters and the line drivers' enable gates stay hand-drawn transistors, because they sit inside analog cells on their own supplies and edges (the decode drives the 3.3 V shifters through an overlap stage, the drivers AND the enable with the clock window).
+The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard cells for the whole-circuit decks, and checked in Icarus against the phase table on both views (benches/tb_pfb_sequencer.sv) and through d_cosim. The testmode deck, the longest run, simulates the same kit-cell netlist as ngspice's event-driven gates, with kit buffers on its outputs and kit inverters as its clock-pin loads (flow/netlist_to_events.py, doc/notes/sequencer_events_view.md); every other whole-circuit deck runs the transistors of the kit cells. The test-mux select decode, the level shifters and the line drivers' enable gates stay hand-drawn transistors, because they sit inside analog cells on their own supplies and edges (the decode drives the 3.3 V shifters through an overlap stage, the drivers AND the enable with the clock window).
 
 ## Run times
 
@@ -120,7 +121,7 @@ The sign-off command `signoff` is a tool this project needs. It is installed on 
 | benches/ | ngspice decks, their post scripts and the sequencer testbench |
 | iwaku/ | measurement code, charge equations and tester procedure (Python) |
 | layout/ | the gdstk script that draws pfb_bootstrap and pfb_slice0 with the kit's PCells, and the layout plot |
-| flow/ | synthesis of the sequencer to kit cells, the merge of the extracted bootstrap's fingers |
+| flow/ | synthesis of the sequencer to kit cells and its event-driven view, the merge of the extracted bootstrap's fingers |
 | signoff/ | sign-off configurations, the copies of the locked limits, open items |
 | doc/ | design review table, floorplan, crossed corners, design notes, plots |
 | tests/ | pytest tests, test inputs in tests/cases/ |
