@@ -130,7 +130,7 @@ CTN toutn 0 5p
 + v(xdut.xs0.t8bp) v(xdut.xs1.t1an) v(xdut.xs1.t1ap) v(xdut.xs1.t5an) v(xdut.xs1.t5ap) v(xdut.xs1.t5bn) v(xdut.xs1.t5bp) v(xdut.xs1.t9bn)
 + v(xdut.xs1.t9bp) v(xdut.xs2.t10bn) v(xdut.xs2.t10bp) v(xdut.xs2.t2an) v(xdut.xs2.t2ap) v(xdut.xs2.t6an) v(xdut.xs2.t6ap) v(xdut.xs2.t6bn)
 + v(xdut.xs2.t6bp) v(xdut.xs3.t1an) v(xdut.xs3.t1ap) v(xdut.xs3.t5an) v(xdut.xs3.t5ap) v(xdut.xs3.t5bn) v(xdut.xs3.t5bp) v(xdut.xs3.t9bn)
-+ v(xdut.xs3.t9bp) v(xdut.xtb.ref) v(xdut.xtb.rx) v(xdut.xtb.sp) v(xdut.xtb.sn) v(xdut.xtm.ch0b) v(xdut.xtm.ch1b) v(xdut.xtm.enl) v(xdut.xtm.ens) v(xdut.xtm.ensb)
++ v(xdut.xs3.t9bp) v(xdut.xtb.ref) v(xdut.xtb.rx) v(xdut.xtb.sp) v(xdut.xtb.sn) v(xdut.xtb.dp) v(xdut.xtb.dn) v(xdut.xtm.ch0b) v(xdut.xtm.ch1b) v(xdut.xtm.enl) v(xdut.xtm.ens) v(xdut.xtm.ensb)
 + v(xdut.xtm.gh0) v(xdut.xtm.gh0b) v(xdut.xtm.gh1) v(xdut.xtm.gh1b) v(xdut.xtm.gh2) v(xdut.xtm.gh2b) v(xdut.xtm.gh3) v(xdut.xtm.gh3b)
 + v(xdut.xtm.sl0) v(xdut.xtm.sl0b) v(xdut.xtm.sl1) v(xdut.xtm.sl1b) v(xdut.xtm.sl2) v(xdut.xtm.sl2b) v(xdut.xtm.sl3) v(xdut.xtm.sl3b)
 + v(xdut.xtm.sn0) v(xdut.xtm.sn1) v(xdut.xtm.sn2) v(xdut.xtm.sn3) v(xdut.xtm.xls0.x1) v(xdut.xtm.xls0.x2) v(xdut.xtm.xls1.x1) v(xdut.xtm.xls1.x2)

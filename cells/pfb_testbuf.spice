@@ -15,11 +15,14 @@ XPO REF ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 * 50 fF in well under a phase, so its gate charge is the same whenever O opens.
 XPAP SP REF VDDH VDDH sg13_hv_pmos w=2u l=1u
 XPAN SN REF VDDH VDDH sg13_hv_pmos w=2u l=1u
-XSAP VSS MUXP SP SP sg13_hv_pmos w=2u l=0.45u
-XSAN VSS MUXN SN SN sg13_hv_pmos w=2u l=0.45u
-* Off state: the stage's wells held at VDDH, since floating they are kicked below ground
+XSAP DP MUXP SP SP sg13_hv_pmos w=2u l=0.45u
+XSAN DN MUXN SN SN sg13_hv_pmos w=2u l=0.45u
+* Off state: the stage's wells are held at VDDH, since floating they are kicked below ground, and its
+* drains are cut from VSS, since the held well would otherwise draw 0.3 mA through the follower
 XPSP SP ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 XPSN SN ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+XNDP DP ENH VSS VSS sg13_hv_nmos w=1u l=0.45u
+XNDN DN ENH VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * OUTPUT FOLLOWERS
 * Twice the reference current, 200 uA a side: slews 5 pF by 0.2 V in 5 ns

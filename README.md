@@ -25,30 +25,30 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-Figures from the clean-clone run of commit f82a0ee (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), except the testmode rows, which are from the testmode bench alone after its start-up was corrected (`signoff sim signoff/iwaku.toml testmode`, all four corners, called "testmode run"). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
+Figures from the clean-clone run of commit 60afb12 (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), except power, which is from the power bench alone after the test buffer's off state was mended (commit after 60afb12, "power run"). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.045 | -1.960 | -1.965 | -2.124 | met |
-| gain_match: spread of the four centre gains (dB) | 0.5 | 0.053 | 0.042 | 0.046 | 0.055 | met |
-| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.6 | 55.1 | 54.8 | 54.1 | met |
+| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.065 | -1.979 | -1.984 | -2.148 | met |
+| gain_match: spread of the four centre gains (dB) | 0.5 | 0.053 | 0.042 | 0.046 | 0.056 | met |
+| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.5 | 55.0 | 54.8 | 53.9 | met |
 | sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 83.98 | 79.00 | 77.27 | 88.84 | met |
 | sfdr_250mhz (stretch, sampling configuration) (dB) | 62 | 84.49 | 81.86 | 77.58 | 96.83 | met |
 | sfdr, whole-circuit configuration, nominal (dB) | 62 | 92.5 | 90.2 | 82.6 | 87.9 | met |
 | sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 91.1 | 84.9 | 80.5 | 86.9 | met |
-| noise: worst channel, without O (uVrms) | 300 | | 260 | | 288 | met |
-| coefficients: test mode, share of 40/240 (%), testmode run | 3 | 1.15 | 0.68 | 0.95 | 1.24 | met |
-| window_prediction (project's own): predicted side-lobe (dB), testmode run | 55 | 50.1 | 52.6 | 50.5 | 49.9 | open |
-| power: test buffer off (mW) | 4 | 1.73 | | | | met |
+| noise: worst channel, without O (uVrms) | 300 | | 260 | | 289 | met |
+| coefficients: test mode, share of 40/240 (%) | 3 | 0.33 | 0.40 | 0.37 | 0.37 | met |
+| window_prediction (project's own): predicted side-lobe (dB) | 55 | 52.5 | 52.8 | 52.9 | 51.8 | open |
+| power: test buffer off (mW), power run | 4 | 1.82 | | | | met |
 | first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.17 | 0.15 | 0.14 | 0.18 | met |
 | sidelobe (model, mismatch), stretch 45 dB | 38 | | | | | open: window bench not built |
 | model_agreement: channel-1 gain | 0.5 dB | | | | | open: model not built |
 | logic_bench, logic_reset | 0 | | | | | open: logic bench not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns | | | | | open: flow not built |
 
-The centre gains at tt are -2.045 dB (DC), -2.009 dB (I), -1.992 dB (Q) and -1.992 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
+The CI run read 2.82 mW of power, because the test buffer's new input stage then drew 0.33 mA from VDDH while off (doc/notes/testbuf_kickback.md). The centre gains at tt are -2.065 dB (DC), -2.028 dB (I), -2.012 dB (Q) and -2.012 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
 
-The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.487 ns and line gap at least 0.327 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.640 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6345 V (3.635 V); the test mux's gates within 84 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
+The project's own rows (CI run, every one met but window_prediction): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6343 V (3.635 V); the test mux's gates within 85 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
 ## Drawn cells
 
@@ -68,7 +68,7 @@ The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on t
 - The test-mux level shifters have cascoded pull-downs and a holding pair (doc/notes/testmux_shifter_cascode.md), and the RO and O boost capacitors are sized from their lines (doc/notes/kick_level_small_lines.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
 - The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).
-- The test buffer has a small input follower ahead of each output follower, so the output follower's gate-source charge no longer reaches the selected output while its 5 pF settles. Each test-mode reading held -3.9 % of the previous one, which leaned the window (doc/notes/testbuf_kickback.md). TOUT sits at about 2.6 V at tt, one more VSG above the output than the plan's 1.4 V.
+- The test buffer has a small input follower ahead of each output follower, so the output follower's gate-source charge no longer reaches the selected output while its 5 pF settles. Each test-mode reading held -3.9 % of the previous one, which leaned the window (doc/notes/testbuf_kickback.md). TOUT sits at about 2.6 V at tt, one more VSG above the output than the plan's 1.4 V. The reset switches are twice as wide, so that the one phi1 window of cycle 15 clears the units at the slow corners too (doc/notes/unit_clearing_residue.md).
 
 ## Logic and transistors
 
@@ -76,31 +76,31 @@ The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard c
 
 ## Run times
 
-The clean-clone run took 6,567 s (109 minutes) with an empty HOME on 8 cores, and ended SIGNOFF FAIL on the main configuration (coefficients and window_prediction, see Results) and SIGNOFF PASS on the sampling configuration. It ran the two configurations one after the other; `make test` now runs the sampling configuration beside the main one, on three cores. Beside that run the machine also carried the crossed-corner run, four testmode runs and the demo, up to 16 runs on 8 cores, so the minutes below are the wall time of each run under that load and overstate its CPU time (a sampler run takes about 1 minute of one core on an idle machine, against about 10 below). The main configuration alone took 74 minutes, most of it the four testmode runs, which signoff starts after the channels, sampler and noise runs.
+The CI run took 3,566 s (59 minutes) with an empty HOME on 8 cores, against the 50 minutes aimed at (signoff/pending lists it). It ran the main configuration (3,444 s of simulation) and, beside it on three cores, the sampling configuration (3,548 s), so 11 runs shared the 8 cores for most of the hour. The minutes below are the wall time of each run under that load, not its CPU time: alone, a sampler run takes about a minute and a testmode run about 22 minutes (testmode run of the dev tree, four corners at once).
 
-| Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | CPU minutes |
+| Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | Minutes |
 |---|---|---|---|---|---|---|---|
-| iwaku | boost |  | 0.5 | 0.5 | 0.5 |  | 1.4 |
-| iwaku | channels | 28.0 | 25.3 | 27.4 | 25.8 |  | 106.4 |
-| iwaku | clkgen | 0.9 | 0.7 | 0.7 | 0.8 | 15 more runs, 12.2 | 15.3 |
+| iwaku | boost |  | 0.5 | 0.4 | 0.6 |  | 1.5 |
+| iwaku | channels | 24.1 | 20.2 | 22.2 | 19.5 |  | 86.0 |
+| iwaku | clkgen | 1.0 | 0.9 | 0.9 | 1.0 | 15 more runs, 14.8 | 18.6 |
 | iwaku | noise |  | 0.1 |  | 0.1 |  | 0.2 |
-| iwaku | phases | 5.5 | 4.8 | 5.4 | 4.9 |  | 20.6 |
-| iwaku | power | 9.0 |  |  |  |  | 9.0 |
-| iwaku | rocheck |  | 0.5 | 0.5 |  | 1 more runs, 0.5 | 1.5 |
-| iwaku | sampler | 10.4 | 9.9 | 10.3 | 10.0 | 4 more runs, 29.8 | 70.4 |
+| iwaku | phases | 7.2 | 6.3 | 6.7 | 6.5 |  | 26.7 |
+| iwaku | power | 12.3 |  |  |  |  | 12.3 |
+| iwaku | rocheck |  | 0.6 | 0.7 |  | 1 more runs, 0.5 | 1.8 |
+| iwaku | sampler | 4.9 | 4.6 | 4.7 | 4.8 | 4 more runs, 18.1 | 37.1 |
 | iwaku | sequencer_cosim | 1.1 |  |  |  |  | 1.1 |
-| iwaku | settling |  | 1.2 | 1.2 |  |  | 2.4 |
-| iwaku | stress |  |  |  |  | 1 more runs, 22.4 | 22.4 |
-| iwaku | testmode | 56.4 | 48.8 | 56.1 | 52.0 |  | 213.4 |
-| iwaku | testmux | 1.3 | 1.3 | 1.3 | 1.2 |  | 5.2 |
-| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 273.8 |
-| all | | | | | | | 743 |
+| iwaku | settling |  | 1.4 | 1.2 |  |  | 2.6 |
+| iwaku | stress |  |  |  |  | 1 more runs, 20.8 | 20.8 |
+| iwaku | testmode | 35.0 | 32.0 | 34.4 | 34.0 |  | 135.4 |
+| iwaku | testmux | 1.7 | 1.8 | 1.5 | 1.7 |  | 6.7 |
+| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 175.3 |
+| all | | | | | | | 526 |
 
-The whole circuit holds about 4,300 devices with the extracted bootstrap generators as Magic writes them and about 2,600 with their fingers merged (doc/notes/bootstrap_fingers.md). A 14-frame testmode run is the longest single run: after its start-up fix each corner took 62 to 69 minutes on its own (testmode run), so CI is expected at 90 to 100 minutes on 8 cores as the benches stand, against the 50 minutes aimed at; signoff/pending lists it.
+The testmode runs started 9 minutes in and ended after 44 minutes. signoff starts the runs in the order of their rows, so the stress run, whose rows come late, started only after 37 minutes, and the sampling configuration's 24 short runs, three at a time under the load, took as long as the main configuration. The testmode deck runs the sequencer as event-driven gates, which halved its cost (doc/notes/sequencer_events_view.md). The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md).
 
 ## Commands
 
-The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. It took 9.1 minutes on one core here.
+The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. Its simulation took 9.5 minutes on one core here, beside six other runs (power run); `make demo` took 9.1 minutes on the tree before the reset switches were widened.
 
     make demo
 

@@ -13,7 +13,7 @@ The locked corners pair slow devices with the low supply and fast devices with t
 
 ## Results
 
-From one `make crossed` run (signoff run signoff/iwaku_crossed.toml, SIGNOFF FAIL on the three driver rows below). The sampler bench simulates the drawn bootstrap generator and branch 0 as extracted by Magic; the other benches are schematic.
+From one `make crossed` run (signoff run signoff/iwaku_crossed.toml, SIGNOFF FAIL on the three driver rows below). The sampler bench simulates the drawn bootstrap generator and branch 0 as extracted by Magic; the other benches are schematic. The run was made before the reset switches of pfb_fft grew to 8 um (doc/notes/unit_clearing_residue.md) and was not repeated since; of these benches only the settling bench carries them, switched off.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|

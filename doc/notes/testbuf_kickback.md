@@ -21,7 +21,7 @@ The memory sits on the selected output itself. With X0 saved through a frame, OU
 
 ## Fix
 
-A small input follower now sits between the mux and the output follower in each side of pfb_testbuf (thick-oxide PMOS, 2 um, 20 uA from the same mirror). Its own output carries only the large follower's gate, about 50 fF, and settles in a fraction of a phase, so its gate charge is the same at every opening of O and only a fixed gain remains, which the tester's normalization removes. In the off state the new stage's wells are held at VDDH by a 1 um PMOS on ENH, because left floating they were kicked to -0.57 V (4.2 V across the stage's current source at ff_hot in the testmux bench). TOUT now sits one more VSG above the output, 2.59 V at tt against 1.51 V before (same decks).
+A small input follower now sits between the mux and the output follower in each side of pfb_testbuf (thick-oxide PMOS, 2 um, 20 uA from the same mirror). Its own output carries only the large follower's gate, about 50 fF, and settles in a fraction of a phase, so its gate charge is the same at every opening of O and only a fixed gain remains, which the tester's normalization removes. In the off state the new stage's wells are held at VDDH by a 1 um PMOS on ENH, because left floating they were kicked to -0.57 V (4.2 V across the stage's current source at ff_hot in the testmux bench). A 1 um NMOS on ENH also cuts each follower's drain from VSS. Without it the held well fed the follower, whose gate sits near VCM while the mux is off, and the CI run of 60afb12 read 2.82 mW for the power row. With the cut, the power bench alone reads 1.82 mW. TOUT now sits one more VSG above the output, 2.59 V at tt against 1.51 V before (same decks).
 
 With the new buffer, the same select sequence (event-driven sequencer) reads X0 as 0.000, 24.846, 24.828, 24.824, 24.852 and 0.007 mV, and TOUT leaves 0.16 % of a frame in the next one, because the output follower is still settling on 5 pF when the reading is taken. The testmux bench passes its rows at tt, ss_cold and ff_hot with the new stage (thick oxide 3.634 V at ff_hot).
 
