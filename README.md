@@ -25,7 +25,7 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-Figures from the clean-clone run of commit 60afb12 (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), except power, which is from the power bench alone after the test buffer's off state was mended (commit after 60afb12, "power run"). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
+Figures from the clean-clone run of commit ba17a87 (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -37,16 +37,16 @@ Figures from the clean-clone run of commit 60afb12 (`bash .ci/run` with an empty
 | sfdr, whole-circuit configuration, nominal (dB) | 62 | 92.5 | 90.2 | 82.6 | 87.9 | met |
 | sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 91.1 | 84.9 | 80.5 | 86.9 | met |
 | noise: worst channel, without O (uVrms) | 300 | | 260 | | 289 | met |
-| coefficients: test mode, share of 40/240 (%) | 3 | 0.33 | 0.40 | 0.37 | 0.37 | met |
-| window_prediction (project's own): predicted side-lobe (dB) | 55 | 52.5 | 52.8 | 52.9 | 51.8 | open |
-| power: test buffer off (mW), power run | 4 | 1.82 | | | | met |
+| coefficients: test mode, share of 40/240 (%) | 3 | 0.33 | 0.40 | 0.36 | 0.37 | met |
+| window_prediction (project's own): predicted side-lobe (dB) | 55 | 52.5 | 52.8 | 53.1 | 51.8 | open |
+| power: test buffer off (mW) | 4 | 1.82 | | | | met |
 | first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.17 | 0.15 | 0.14 | 0.18 | met |
 | sidelobe (model, mismatch), stretch 45 dB | 38 | | | | | open: window bench not built |
 | model_agreement: channel-1 gain | 0.5 dB | | | | | open: model not built |
 | logic_bench, logic_reset | 0 | | | | | open: logic bench not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns | | | | | open: flow not built |
 
-The CI run read 2.82 mW of power, because the test buffer's new input stage then drew 0.33 mA from VDDH while off (doc/notes/testbuf_kickback.md). The centre gains at tt are -2.065 dB (DC), -2.028 dB (I), -2.012 dB (Q) and -2.012 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
+The clean-clone run of the commit before, 60afb12, read 2.82 mW of power, because the test buffer's new input stage then drew 0.33 mA from VDDH while off (doc/notes/testbuf_kickback.md). The centre gains at tt are -2.065 dB (DC), -2.028 dB (I), -2.012 dB (Q) and -2.012 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
 
 The project's own rows (CI run, every one met but window_prediction): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6343 V (3.635 V); the test mux's gates within 85 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
@@ -76,7 +76,7 @@ The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard c
 
 ## Run times
 
-The CI run took 3,566 s (59 minutes) with an empty HOME on 8 cores, against the 50 minutes aimed at (signoff/pending lists it). It ran the main configuration (3,444 s of simulation) and, beside it on three cores, the sampling configuration (3,548 s), so 11 runs shared the 8 cores for most of the hour. The minutes below are the wall time of each run under that load, not its CPU time: alone, a sampler run takes about a minute and a testmode run about 22 minutes (testmode run of the dev tree, four corners at once).
+The clean-clone run of 60afb12 took 3,566 s (59 minutes) with an empty HOME on 8 cores, and that of ba17a87 took 3,351 s (56 minutes), against the 50 minutes aimed at (signoff/pending lists it). The table is from the run of 60afb12. It ran the main configuration (3,444 s of simulation) and, beside it on three cores, the sampling configuration (3,548 s), so 11 runs shared the 8 cores for most of the hour. The minutes below are the wall time of each run under that load, not its CPU time: alone, a sampler run takes about a minute and a testmode run about 22 minutes (testmode run of the dev tree, four corners at once).
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | Minutes |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The testmode runs started 9 minutes in and ended after 44 minutes. signoff start
 
 ## Commands
 
-The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. Its simulation took 9.5 minutes on one core here, beside six other runs (power run); `make demo` took 9.1 minutes on the tree before the reset switches were widened.
+The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. Its simulation took 9.5 minutes on one core here beside six other runs, and `make demo` took 9.1 minutes on the tree before the reset switches were widened.
 
     make demo
 
