@@ -6,3 +6,5 @@
 - Sampler post, stress: the worst device voltage counted the operating point, which leaves the floating top plates anywhere. It now counts from the third boosted gate on.
 - Settling and start-up decks, initial charge: `.ic` on a unit's plate node had no effect under `uic`, because the kit's cap_cmim puts a 55 mOhm resistor in front of its capacitor, whose own node then started at 0 V and pulled the plate down in the first step. Without `uic` the operating point of the whole circuit failed even with every supply at zero, and the transient fallback dropped the `.ic` values. The decks now set both the plate node and the capacitor's internal node under `uic`. The drawn slice's extracted units have no names to set, so they start at 0 V on both sides.
 - Settling deck, branch 3: its slice sits on the buses with its halves swapped, so the first cut stepped the wrong half and measured a 46 % residue that was only the bench.
+- Stress deck, save list: the deck saves its device nodes by name, and the test buffer's new input stage (SP, SN, then DP, DN) was missing from it, so the post stopped with "device nodes not saved". Each new inner node of a whole-circuit cell must join the list; it now holds them.
+- Testmode deck, record length: when TOUT was first read at 70 to 90 % of each VALID window, the record still ended at 1,201 ns, 3 ns before the last window's reading ended, and the post refused the run. The deck now runs to 1,206 ns.
