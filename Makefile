@@ -47,13 +47,15 @@ build/extracted/pfb_bootstrap.merged.spice: build/gds/pfb_bootstrap.gds cells/pf
 	$(PYTHON) flow/merge_fingers.py build/extracted/pfb_bootstrap.spice $@
 
 # TESTS AND SIGN-OFF
-# The sampling configuration's short runs fill the cores that testmode's four long runs leave idle.
+# The sampling configuration runs at the lowest priority beside the main one, so that its runs take the
+# cores that the main configuration leaves idle and never slow the main configuration's long runs.
 test: build layout
 	status=0; $(PYTHON) -m pytest tests -q || status=$$?; \
-	signoff run signoff/iwaku_sampler.toml -j 3 > build/iwaku_sampler.log 2>&1 & sampler=$$!; \
+	$(PYTHON) benches/cpu_monitor.py build/cpu_times.txt & monitor=$$!; \
+	nice -n 19 signoff run signoff/iwaku_sampler.toml -j 8 > build/iwaku_sampler.log 2>&1 & sampler=$$!; \
 	signoff run signoff/iwaku.toml -j 8 || status=$$?; \
-	wait $$sampler || status=$$?; cat build/iwaku_sampler.log; \
-	$(PYTHON) benches/run_times.py build/signoff/iwaku build/signoff/iwaku_sampler || status=$$?; \
+	wait $$sampler || status=$$?; cat build/iwaku_sampler.log; kill $$monitor; \
+	$(PYTHON) benches/run_times.py build/cpu_times.txt build/signoff/iwaku build/signoff/iwaku_sampler || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
@@ -67,7 +69,7 @@ crossed: build layout
 	signoff run signoff/iwaku_crossed.toml
 
 times:
-	$(PYTHON) benches/run_times.py build/signoff/iwaku build/signoff/iwaku_sampler
+	$(PYTHON) benches/run_times.py build/cpu_times.txt build/signoff/iwaku build/signoff/iwaku_sampler
 
 pending:
 	@echo "Open items (signoff/pending):"

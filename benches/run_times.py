@@ -2,11 +2,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# Every ngspice run is one thread, so on a machine that is not oversubscribed the time from its deck
-# being written to its log's last line is its CPU time.
 
-
-def run_minutes(folder):
+# Wall time runs from the deck being written to its log's last line, so it
+# counts the waiting of a run that shares its core.
+def wall_minutes(folder):
     times = defaultdict(dict)
     for deck in sorted(Path(folder).glob("spec/*/*/run.sp")):
         log = deck.with_name("run.log")
@@ -19,20 +18,45 @@ def run_minutes(folder):
     return times
 
 
+# CPU seconds of each ngspice run as benches/cpu_monitor.py last saw them
+def read_cpu(path):
+    seconds = {}
+    if not Path(path).is_file():
+        raise SystemExit(f"run_times: {path} is missing")
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if len(words) != 2:
+            raise SystemExit(f"run_times: {path}:{number}: unparsed line {line!r}")
+        seconds[str(Path(words[1]).resolve())] = float(words[0])
+    if not seconds:
+        raise SystemExit(f"run_times: {path} holds no run")
+    return seconds
+
+
+def table(folder, cpu):
+    name = Path(folder).name
+    rows = [f"| {name}: run | where | wall minutes | CPU minutes |", "|---|---|---|---|"]
+    wall_total = cpu_total = 0.0
+    for bench, places in sorted(wall_minutes(folder).items()):
+        for where, minutes in sorted(places.items()):
+            deck = str((Path(folder) / "spec" / bench / where / "run.sp").resolve())
+            # the monitor polls every 2 s, so only a run shorter than that can be missing
+            if deck not in cpu and minutes > 0.1:
+                raise SystemExit(f"run_times: no CPU time was recorded for {deck}")
+            seconds = cpu.get(deck, 0.0)
+            rows.append(f"| {bench} | {where} | {minutes:.1f} | {seconds / 60:.1f} |")
+            wall_total += minutes
+            cpu_total += seconds / 60
+    rows.append(f"| all runs | | {wall_total:.1f} | {cpu_total:.1f} |")
+    return "\n".join(rows) + "\n"
+
+
 def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: run_times.py BUILD/SIGNOFF/NAME ...")
-    for folder in sys.argv[1:]:
-        times = run_minutes(folder)
-        print(f"| {Path(folder).name}: run | where | minutes |")
-        print("|---|---|---|")
-        total = 0.0
-        for bench, places in sorted(times.items()):
-            for where, minutes in sorted(places.items()):
-                print(f"| {bench} | {where} | {minutes:.1f} |")
-                total += minutes
-        print(f"| all runs | | {total:.1f} |")
-        print()
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: run_times.py CPU_FILE BUILD/SIGNOFF/NAME ...")
+    cpu = read_cpu(sys.argv[1])
+    for folder in sys.argv[2:]:
+        print(table(folder, cpu))
 
 
 if __name__ == "__main__":
