@@ -1,3 +1,5 @@
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -69,3 +71,15 @@ def test_open_input_fails(tiny, tmp_path):
 def test_unknown_top_fails():
     with pytest.raises(ConversionError, match="no port table"):
         netlist_to_events.convert(CASE, "nomodule")
+
+
+def test_every_gate_uses_the_pins_of_its_kit_cell():
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+    ports = {name: set(pins.replace(" ", "").split(","))
+             for name, pins in re.findall(r"(?m)^module (sg13g2_\w+) \(([^)]*)\)", models.read_text())}
+    for cell, gates in netlist_to_events.GATES.items():
+        inner = {output for _, _, output in gates if output.startswith("_")}
+        for _, inputs, output in gates:
+            for pin in inputs + [output]:
+                pin = pin.lstrip("~")
+                assert pin in ports[cell] or pin in inner, f"{cell}: no pin {pin}"
