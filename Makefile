@@ -9,7 +9,7 @@ BUILD = build/rtl
 LAYOUTS = build/gds/pfb_bootstrap.gds build/gds/pfb_slice0.gds
 CONFIGS = signoff/iwaku.toml signoff/iwaku_sampler.toml
 
-.PHONY: all build layout test pytest signoff crossed times pending demo deps clean
+.PHONY: release all build layout test pytest signoff crossed times pending demo deps clean
 
 all: build layout
 
@@ -47,12 +47,12 @@ build/extracted/pfb_bootstrap.merged.spice: build/gds/pfb_bootstrap.gds cells/pf
 	$(PYTHON) flow/merge_fingers.py build/extracted/pfb_bootstrap.spice $@
 
 # TESTS AND SIGN-OFF
-# The sampling configuration runs at the lowest priority beside the main one, so that its runs take the
-# cores that the main configuration leaves idle and never slow the main configuration's long runs.
+# The sampling configuration runs beside the main one on four more slots. At the lowest priority its DRC
+# and runs waited for cores until the main configuration was done, which left a tail of 14 minutes.
 test: build layout
 	status=0; $(PYTHON) -m pytest tests -q || status=$$?; \
 	$(PYTHON) benches/cpu_monitor.py build/cpu_times.txt & monitor=$$!; \
-	nice -n 19 signoff run signoff/iwaku_sampler.toml -j 8 > build/iwaku_sampler.log 2>&1 & sampler=$$!; \
+	signoff run signoff/iwaku_sampler.toml -j 4 > build/iwaku_sampler.log 2>&1 & sampler=$$!; \
 	signoff run signoff/iwaku.toml -j 8 || status=$$?; \
 	wait $$sampler || status=$$?; cat build/iwaku_sampler.log; kill $$monitor; \
 	$(PYTHON) benches/run_times.py build/cpu_times.txt build/signoff/iwaku build/signoff/iwaku_sampler || status=$$?; \
@@ -63,6 +63,10 @@ pytest:
 
 signoff: build layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The release bars on each configuration, outside CI; nothing may be open
+release: build layout
+	status=0; for config in $(CONFIGS); do signoff run $$config --release || status=1; done; exit $$status
 
 # Block benches at the crossed corners, outside CI; results go to doc/crossed_corners.md
 crossed: build layout

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from iwaku.frames import sample_frames
-from iwaku.tester import coef_error_pct, coefficients, sidelobe_db
+from iwaku.tester import coef_error_pct, coefficients, verdict
 from iwaku.waveform import read_wrdata
 
 TAPS = 13
@@ -28,7 +28,8 @@ def main():
     readings = readings[:TAPS + 1]
 
     tout = [reading["tout"] for reading in readings]
-    coefs = coefficients(tout[:TAPS], tout[TAPS])
+    tester = verdict(tout[:TAPS], tout[TAPS])
+    coefs = tester.coefficients
     direct = coefficients([reading["x0"] for reading in readings[:TAPS]], readings[TAPS]["x0"])
 
     for tap, (reading, coef, x0) in enumerate(zip(readings, coefs, direct)):
@@ -36,8 +37,9 @@ def main():
               f"coefficient {coef * 240:.3f}/240 (at X0 {x0 * 240:.3f}/240)")
     print(f"zero: tout {tout[TAPS] * 1e3:.3f} mV")
     print(f"coef_error_x0_pct = {coef_error_pct(direct):.4f}")
-    print(f"predicted_sidelobe_db = {sidelobe_db(coefs):.3f}")
-    print(f"coef_error_pct = {coef_error_pct(coefs):.4f}")
+    print(f"predicted_sidelobe_db = {tester.sidelobe_db:.3f}")
+    print(f"coef_error_pct = {tester.coef_error_pct:.4f}")
+    print(f"tester_pass = {int(tester.passed)}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,3 @@
-* Kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through the boost capacitor.
-* The boost capacitor (three times the whole line) sits between LINE and KICK outside this cell, sized per line.
 .subckt pfb_boostdrv EN WIN LINE KICK VCM VDD VSS
 
 * ENABLE GATE

@@ -1,4 +1,3 @@
-* Two-phase non-overlapping clock generator: PHI1 while CLK is high, PHI2 while CLK is low.
 .subckt pfb_clkgen CLK PHI1 PHI2 VDD VSS
 
 * INPUT BUFFER

@@ -1,5 +1,3 @@
-* Radix-2 four-point charge-sharing FFT on the branch halves, with bus resets and output switches.
-* Half buses ZmHS: branch m, half H (A or B), side S (P or N).
 .subckt pfb_fft Z0AP Z0AN Z0BP Z0BN Z1AP Z1AN Z1BP Z1BN Z2AP Z2AN Z2BP Z2BN Z3AP Z3AN Z3BP Z3BN
 + OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N R F1 F2 O RO VCM VSS
 

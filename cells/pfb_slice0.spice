@@ -1,4 +1,3 @@
-* Branch 0 of the window: taps 0, 4, 8, 12 (1, 29, 29, 1 units), both sides.
 .subckt pfb_slice0 VINP VINN GP0 GP4 GP8 GP12 GN0 GN4 GN8 GN12 P1 P2 AP AN BP BN VSS
 
 * Taps 4 and 8 are five row nodes each, named by array row, which meet only at VIN and at the half bus

@@ -1,5 +1,3 @@
-* Branch 1 of the window (taps 1, 5, 9 of 4, 37, 19 units), both sides.
-* Branch 3 is the same cell time-reversed: taps 11, 7, 3 on GP1, GP5, GP9, with its half B on A and half A on B.
 .subckt pfb_slice13 VINP VINN GP1 GP5 GP9 GN1 GN5 GN9 P1 P2 AP AN BP BN VSS
 
 * SAMPLING SWITCHES
@@ -48,21 +46,39 @@ XC5BN T5BN VSS cap_cmim w=4.03u l=4.03u m=11
 XC9BN T9BN VSS cap_cmim w=4.03u l=4.03u m=19
 
 * WIRE ESTIMATES
-* Drawn like branch 0: one sub-group a row of up to six units, so a top plate carries its
-* extracted 1.545 fF a unit and a 1.89 fF stub a row to its switches
-CW1AP T1AP VSS 8.07f
-CW5AP T5AP VSS 49.62f
-CW5BP T5BP VSS 20.77f
-CW9BP T9BP VSS 36.91f
-CW1AN T1AN VSS 8.07f
-CW5AN T5AN VSS 49.62f
-CW5BN T5BN VSS 20.77f
-CW9BN T9BN VSS 36.91f
-* half bus, as extracted on branch 0
-CWAP AP VSS 27.5f
-CWBP BP VSS 27.0f
-CWAN AN VSS 27.5f
-CWBN BN VSS 27.0f
+* Drawn like branch 0, one sub-group a row of up to six units. Branch 0's extraction puts
+* 1.44 fF a unit and a 1.90 fF stub a row from a top plate to ground and the gate and P1
+* lines, and 0.052 fF a unit to each of the input line and the half bus. The last two hold
+* no sample, so they are not lumped to ground.
+CW1AP T1AP VSS 7.66f
+CW5AP T5AP VSS 46.94f
+CW5BP T5BP VSS 19.64f
+CW9BP T9BP VSS 34.96f
+CI1AP T1AP VINP 0.21f
+CI5AP T5AP VINP 1.35f
+CI5BP T5BP VINP 0.57f
+CI9BP T9BP VINP 0.99f
+CB1AP T1AP AP 0.21f
+CB5AP T5AP AP 1.35f
+CB5BP T5BP BP 0.57f
+CB9BP T9BP BP 0.99f
+CW1AN T1AN VSS 7.66f
+CW5AN T5AN VSS 46.94f
+CW5BN T5BN VSS 19.64f
+CW9BN T9BN VSS 34.96f
+CI1AN T1AN VINN 0.21f
+CI5AN T5AN VINN 1.35f
+CI5BN T5BN VINN 0.57f
+CI9BN T9BN VINN 0.99f
+CB1AN T1AN AN 0.21f
+CB5AN T5AN AN 1.35f
+CB5BN T5BN BN 0.57f
+CB9BN T9BN BN 0.99f
+* half bus, as extracted on branch 0, less the top-plate coupling above
+CWAP AP VSS 25.94f
+CWBP BP VSS 25.44f
+CWAN AN VSS 25.94f
+CWBN BN VSS 25.44f
 * gate lines across the array, as the longest of branch 0
 CWGP1 GP1 VSS 30f
 CWGP5 GP5 VSS 30f

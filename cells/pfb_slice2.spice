@@ -1,4 +1,3 @@
-* Branch 2 of the window: taps 2, 6, 10 (10, 40, 10 units), both sides.
 .subckt pfb_slice2 VINP VINN GP2 GP6 GP10 GN2 GN6 GN10 P1 P2 AP AN BP BN VSS
 
 * SAMPLING SWITCHES
@@ -45,21 +44,39 @@ XC6BN  T6BN  VSS cap_cmim w=4.03u l=4.03u m=20
 XC10BN T10BN VSS cap_cmim w=4.03u l=4.03u m=10
 
 * WIRE ESTIMATES
-* Drawn like branch 0: one sub-group a row of up to six units, so a top plate carries its
-* extracted 1.545 fF a unit and a 1.89 fF stub a row to its switches
-CW2AP T2AP VSS 19.23f
-CW6AP T6AP VSS 38.46f
-CW6BP T6BP VSS 38.46f
-CW10BP T10BP VSS 19.23f
-CW2AN T2AN VSS 19.23f
-CW6AN T6AN VSS 38.46f
-CW6BN T6BN VSS 38.46f
-CW10BN T10BN VSS 19.23f
-* half bus, as extracted on branch 0
-CWAP AP VSS 27.5f
-CWBP BP VSS 27.0f
-CWAN AN VSS 27.5f
-CWBN BN VSS 27.0f
+* Drawn like branch 0, one sub-group a row of up to six units. Branch 0's extraction puts
+* 1.44 fF a unit and a 1.90 fF stub a row from a top plate to ground and the gate and P1
+* lines, and 0.052 fF a unit to each of the input line and the half bus. The last two hold
+* no sample, so they are not lumped to ground.
+CW2AP T2AP VSS 18.20f
+CW6AP T6AP VSS 36.40f
+CW6BP T6BP VSS 36.40f
+CW10BP T10BP VSS 18.20f
+CI2AP T2AP VINP 0.52f
+CI6AP T6AP VINP 1.04f
+CI6BP T6BP VINP 1.04f
+CI10BP T10BP VINP 0.52f
+CB2AP T2AP AP 0.52f
+CB6AP T6AP AP 1.04f
+CB6BP T6BP BP 1.04f
+CB10BP T10BP BP 0.52f
+CW2AN T2AN VSS 18.20f
+CW6AN T6AN VSS 36.40f
+CW6BN T6BN VSS 36.40f
+CW10BN T10BN VSS 18.20f
+CI2AN T2AN VINN 0.52f
+CI6AN T6AN VINN 1.04f
+CI6BN T6BN VINN 1.04f
+CI10BN T10BN VINN 0.52f
+CB2AN T2AN AN 0.52f
+CB6AN T6AN AN 1.04f
+CB6BN T6BN BN 1.04f
+CB10BN T10BN BN 0.52f
+* half bus, as extracted on branch 0, less the top-plate coupling above
+CWAP AP VSS 25.94f
+CWBP BP VSS 25.44f
+CWAN AN VSS 25.94f
+CWBN BN VSS 25.44f
 * gate lines across the array, as the longest of branch 0
 CWGP2 GP2 VSS 30f
 CWGP6 GP6 VSS 30f

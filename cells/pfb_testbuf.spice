@@ -1,4 +1,3 @@
-* Test buffer: thick-oxide PMOS source followers on VDDH, biased from an rppd reference, off unless ENH is high.
 .subckt pfb_testbuf MUXP MUXN TOUTP TOUTN ENH VDDH VSS
 
 * BIAS REFERENCE

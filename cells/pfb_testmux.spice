@@ -1,4 +1,3 @@
-* Test-path channel select: one of the four outputs per side onto MUXP and MUXN, thick-oxide pass gates on VDDH.
 .subckt pfb_testmux OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N MUXP MUXN
 + TEST_EN TEST_CH0 TEST_CH1 ENH ENHB VDD VDDH VSS
 

@@ -1,10 +1,9 @@
-* Iwaku filter bank: clock generator, sequencer, gate drivers, window slices, FFT and test path.
-* The sequencer subcircuit (RTL through d_cosim, or kit cells) is included by the deck.
 .subckt pfb_top VINP VINN VCM CLK RST_N TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 TEST_SEL3 TEST_CH0 TEST_CH1
 + OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N VALID TOUTP TOUTN VDD VDDH VSS
 
 * CLOCK AND SEQUENCER
 XCLK CLK PHI1 PHI2 VDD VSS pfb_clkgen
+* pfb_sequencer comes from the deck, as kit cells or as event-driven gates
 XSEQ PHI1 PHI2 RST_N TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 TEST_SEL3
 + SE0 SE1 SE2 SE3 SE4 SE5 SE6 SE7 SE8 SE9 SE10 SE11 SE12 RE P1E ROE P2E F1E F2E VALID VDD VSS pfb_sequencer
 

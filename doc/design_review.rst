@@ -85,7 +85,9 @@ First review of the plan
      - Budget 2 fF. The 1-unit sub-groups sit next to their switches, and each
        top-plate route grows with its units.
      - extraction of the drawn pfb_slice0 (per-unit and fixed parts in the README);
-       testmode bench (row window_prediction); window bench (not built, pending).
+       testmode bench (row window_prediction); window bench (rows sidelobe and
+       sidelobe_stretch); the extracted 1-unit taps carry 3.33 fF, of which the 1.90 fF
+       stub is fixed (doc/notes/branch_wire_estimates.md).
    * - 9
      - At VDDH = 3.63 V the test path's level shifters put 3.63 V across thick oxide
        rated 3.3 V at 27 C.
@@ -117,14 +119,18 @@ Second review of the plan
        (N), TEST_EN high and select 0 at release in the high phase, first VALID frame
        read as tap 0 (row coefficients); channels bench: the same start in normal mode
        with release in the low phase (row first_frame); sequencer bench: reset asserted
-       in mid-frame and released in either phase, once in test mode with select 5.
+       in mid-frame and released in either phase, once in test mode with select 5; logic
+       bench (rows logic_bench and logic_reset): reset asserted at four points of every
+       cycle of a frame and released in either phase, in test mode for 48 of the 64 cases,
+       with a tracker that fails any VALID frame reading a unit that was not cleared.
    * - 11
      - Testmode alone costs 117 to 130 CPU minutes and the whole specification 280 to
        400, which no single-run cap holds.
      - serious
      - Frames are cut to what each figure needs (channels from nine frames to four,
        testmode to its fourteen readings, power to one frame); no simulation runs under
-       pytest.
+       pytest; the project's longest rows come first. The runs still take about 400 CPU
+       minutes, and CI is over its 50 minutes (signoff/pending, ci_budget).
      - README table of the CPU time of every run, from the CI run.
    * - 12
      - A planted fault in a drawn cell's schematic moves nothing, since the extracted
@@ -132,7 +138,10 @@ Second review of the plan
      - serious
      - A fault in pfb_bootstrap or pfb_slice0 patches the gdstk script and rebuilds the
        layout; circuit faults go into cells that stay schematic.
-     - planted faults (not built, pending).
+     - planted faults in signoff/iwaku.toml and signoff/iwaku_sampler.toml: a gap
+       capacitor's length in pfb_clkgen (row clock_gap_min), the I pair of F2 wired
+       straight in pfb_fft (row model_agreement), a TopVia1 pad in layout/slice0.py (DRC),
+       and the test latch loaded a cycle early in the RTL (row logic_bench).
    * - 13
      - The SFDR row with seeds ran them at the typical corner only.
      - moderate
@@ -193,6 +202,16 @@ Review cases
        (doc/notes/testbuf_kickback.md).
      - testmode bench (rows coefficients, window_prediction); testmux bench for the new
        stage's oxide stress.
+   * - 19
+     - The window leaned by branch at every corner (branch 0 about -0.16 unit, branch 3
+       +0.15). The schematic slices lumped the whole top-plate wire estimate to ground,
+       while branch 0's extraction puts part of it to the input line and the half bus,
+       which hold no sample.
+     - moderate
+     - pfb_slice13 and pfb_slice2 split their estimates as branch 0's extraction does
+       (doc/notes/branch_wire_estimates.md).
+     - window bench (the model on the simulated netlists, rows sidelobe and
+       sidelobe_stretch); testmode bench (row window_prediction).
 
 Floorplan review
 ----------------

@@ -97,7 +97,8 @@ class Network:
             if step.kind == "sample":
                 if not 0 <= step.tap < len(x):
                     raise ValueError(f"{step.phase}: no input for tap {step.tap}")
-                self.sample(step.members[0][0], x[step.tap])
+                node, sign = step.members[0]
+                self.sample(node, sign * x[step.tap])
             elif step.kind == "reset":
                 self.reset(node for node, _ in step.members)
             else:

@@ -50,6 +50,22 @@ The clean-clone run of the commit before, 60afb12, read 2.82 mW of power, becaus
 
 The project's own rows (CI run, every one met but window_prediction): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6343 V (3.635 V); the test mux's gates within 85 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
+## Blocks
+
+| Cell | What it does |
+|---|---|
+| pfb_clkgen | two-phase non-overlapping clock: PHI1 while CLK is high, PHI2 while CLK is low |
+| pfb_sequencer | frame counter, phase enables and test-select latch (RTL, rtl/pfb_sequencer.sv) |
+| pfb_bootstrap | bootstrapped gate of one tap's sampling switches, one a tap and side (drawn) |
+| pfb_boostdrv | kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through a boost capacitor of three times the line, placed in pfb_top |
+| pfb_slice0 | branch 0, taps 0, 4, 8 and 12 (1, 29, 29 and 1 units), both sides (drawn) |
+| pfb_slice13 | branch 1, taps 1, 5 and 9 (4, 37 and 19 units); branch 3 is the same cell reversed in time (taps 11, 7 and 3) with its halves swapped |
+| pfb_slice2 | branch 2, taps 2, 6 and 10 (10, 40 and 10 units) |
+| pfb_fft | radix-2 four-point charge-sharing FFT on the half buses ZmHS (branch m, half H, side S), with the bus resets and output switches |
+| pfb_testmux | test-path channel select, thick-oxide pass gates on VDDH |
+| pfb_testbuf | thick-oxide PMOS source followers on VDDH onto TOUT, biased from an rppd reference, off unless ENH is high |
+| pfb_top | the filter bank; the deck supplies pfb_sequencer as kit cells or as event-driven gates |
+
 ## Drawn cells
 
 | Cell | Size | Area | Extracted wiring | DRC | LVS |
@@ -63,7 +79,7 @@ The project's own rows (CI run, every one met but window_prediction): clock gap 
 
 - P1 is held on with R while RST_N is low, so reset clears every unit to VCM and the first frame that VALID marks is right (doc/notes/reset_clearing.md). RST_N must stay low for at least one clock cycle.
 - P2 is a level from the rising phi2 of cycle 12 to that of cycle 13, and its driver's window input is tied high. In the phi2 window of cycle 13 alone the bridge left 0.18 to 0.29 % of a step at the slow corners (doc/notes/half_bridge_settling.md). ro_en and p2_en are now one register, so synthesis adds an output buffer.
-- Branch 0 is drawn with one sub-group a row and every row its own node with its own switch fingers (doc/notes/slice0_row_nodes.md). Branches 1 to 3 stay schematic and carry the wire loads extracted from branch 0 (1.545 fF a unit, 1.89 fF a row of up to six units, 27.5 and 27.0 fF a half bus, 30 fF a gate line).
+- Branch 0 is drawn with one sub-group a row and every row its own node with its own switch fingers (doc/notes/slice0_row_nodes.md). Branches 1 to 3 stay schematic and carry the wire loads extracted from branch 0: a top plate has 1.44 fF a unit and 1.90 fF a row of up to six units to ground, and 0.052 fF a unit to the input line and to its half bus. A half bus has 27.5 or 27.0 fF in all and a gate line 30 fF. Lumping the whole top-plate load to ground had leaned the window by branch (doc/notes/branch_wire_estimates.md).
 - The clock generator's gap is an rppd and gate-capacitance RC, and its PHI2 buffer is scaled to the lighter PHI2 load (doc/notes/clkgen_gap_loads.md).
 - The test-mux level shifters have cascoded pull-downs and a holding pair (doc/notes/testmux_shifter_cascode.md), and the RO and O boost capacitors are sized from their lines (doc/notes/kick_level_small_lines.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
@@ -72,7 +88,7 @@ The project's own rows (CI run, every one met but window_prediction): clock gap 
 
 ## Logic and transistors
 
-The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard cells for the whole-circuit decks, and checked in Icarus against the phase table on both views (benches/tb_pfb_sequencer.sv) and through d_cosim. The testmode deck, the longest run, simulates the same kit-cell netlist as ngspice's event-driven gates, with kit buffers on its outputs and kit inverters as its clock-pin loads (flow/netlist_to_events.py, doc/notes/sequencer_events_view.md); every other whole-circuit deck runs the transistors of the kit cells. The test-mux select decode, the level shifters and the line drivers' enable gates stay hand-drawn transistors, because they sit inside analog cells on their own supplies and edges (the decode drives the 3.3 V shifters through an overlap stage, the drivers AND the enable with the clock window).
+The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard cells for the whole-circuit decks. The logic bench (benches/tb_logic.sv, run by benches/logic.py in Icarus) checks the RTL and the kit-cell netlist against a reference model of the phase table written in the testbench, through normal frames, every test select, TEST_EN and TEST_SEL changed in every cycle of a frame, and reset asserted at four points of every cycle and released in either phase, in test mode too. It counts unknown outputs after reset, and a tracker fails any VALID frame that reads a unit not cleared since power-up or since its last reading. The older sequencer bench (benches/tb_pfb_sequencer.sv) and a d_cosim check stay as the project's own rows. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow with phi1 and phi2 as 200 MHz clocks, a 5 % derate and the slow and fast corners in one run. The flow's own `make lvs` fails as installed, so the script checks the router's DRC count against its report, antenna violations after routing, the kit's KLayout DRC deck on the final GDS (density rules off, since a bare block has no fill) and, with eqy, that the routed netlist is equivalent to the synthesized one. It re-times the final design at 250 MHz too. The testmode deck, the longest run, simulates the same kit-cell netlist as ngspice's event-driven gates, with kit buffers on its outputs and kit inverters as its clock-pin loads (flow/netlist_to_events.py, doc/notes/sequencer_events_view.md); every other whole-circuit deck runs the transistors of the kit cells. The test-mux select decode, the level shifters and the line drivers' enable gates stay hand-drawn transistors, because they sit inside analog cells on their own supplies and edges (the decode drives the 3.3 V shifters through an overlap stage, the drivers AND the enable with the clock window).
 
 ## Run times
 
@@ -119,9 +135,9 @@ The sign-off command `signoff` is a tool this project needs. It is installed on 
 | cells/ | one SPICE subcircuit a block, hierarchy in pfb_top |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, their post scripts and the sequencer testbench |
-| iwaku/ | measurement code, charge equations and tester procedure (Python) |
+| iwaku/ | measurement code, the charge model with mismatch and parasitics, the switch terms from block runs, and the tester procedure (Python) |
 | layout/ | the gdstk script that draws pfb_bootstrap and pfb_slice0 with the kit's PCells, and the layout plot |
-| flow/ | synthesis of the sequencer to kit cells and its event-driven view, the merge of the extracted bootstrap's fingers |
+| flow/ | synthesis of the sequencer to kit cells and its event-driven view, the stock OpenROAD flow of the sequencer, the merge of the extracted bootstrap's fingers |
 | signoff/ | sign-off configurations, the copies of the locked limits, open items |
-| doc/ | design review table, floorplan, crossed corners, design notes, plots |
-| tests/ | pytest tests, test inputs in tests/cases/ |
+| doc/ | datasheet and its generator, design review table, floorplan, crossed corners, design notes, plots |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
