@@ -3,16 +3,18 @@ from collections import defaultdict
 from pathlib import Path
 
 
-# Wall time runs from the deck being written to its log's last line, so it
-# counts the waiting of a run that shares its core.
+# Wall time runs from the deck (or a command's command line) being written to
+# its log's last line, so it counts the waiting of a run that shares its core.
 def wall_minutes(folder):
     times = defaultdict(dict)
-    for deck in sorted(Path(folder).glob("spec/*/*/run.sp")):
-        log = deck.with_name("run.log")
+    starts = [(start, "run.log") for start in Path(folder).glob("spec/*/*/run.sp")]
+    starts += [(start, "command.log") for start in Path(folder).glob("spec/*/*/command.log.cmd")]
+    for start, name in sorted(starts):
+        log = start.with_name(name)
         if not log.is_file():
             raise SystemExit(f"run_times: {log} is missing")
-        bench, where = deck.parent.parent.name, deck.parent.name
-        times[bench][where] = (log.stat().st_mtime - deck.stat().st_mtime) / 60
+        bench, where = start.parent.parent.name, start.parent.name
+        times[bench][where] = (log.stat().st_mtime - start.stat().st_mtime) / 60
     if not times:
         raise SystemExit(f"run_times: no runs under {folder}")
     return times
@@ -39,11 +41,13 @@ def table(folder, cpu):
     wall_total = cpu_total = 0.0
     for bench, places in sorted(wall_minutes(folder).items()):
         for where, minutes in sorted(places.items()):
-            deck = str((Path(folder) / "spec" / bench / where / "run.sp").resolve())
-            # the monitor polls every 2 s, so only a run shorter than that can be missing
-            if deck not in cpu and minutes > 0.1:
-                raise SystemExit(f"run_times: no CPU time was recorded for {deck}")
-            seconds = cpu.get(deck, 0.0)
+            run = (Path(folder) / "spec" / bench / where).resolve()
+            decks = [deck for deck in cpu if Path(deck).parent == run]
+            # the monitor polls every 2 s and sees only ngspice, so a deck run shorter than that, or a
+            # command that runs no ngspice (Icarus, OpenROAD), has no CPU time
+            if not decks and (run / "run.sp").is_file() and minutes > 0.1:
+                raise SystemExit(f"run_times: no CPU time was recorded for {run / 'run.sp'}")
+            seconds = sum(cpu[deck] for deck in decks)
             rows.append(f"| {bench} | {where} | {minutes:.1f} | {seconds / 60:.1f} |")
             wall_total += minutes
             cpu_total += seconds / 60

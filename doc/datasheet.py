@@ -117,10 +117,16 @@ class Configuration:
             return COMMAND_SOURCES.get(bench, "schematic")
         extracted = sorted(set(EXTRACTED.findall(text)) & cells)
         if not extracted:
-            return "schematic"
-        if set(extracted) == cells:
-            return "extracted"
-        return "schematic, " + " and ".join(extracted) + " extracted"
+            circuit = "schematic"
+        elif set(extracted) == cells:
+            circuit = "extracted"
+        else:
+            circuit = "schematic, " + " and ".join(extracted) + " extracted"
+        if bench == "window":
+            return f"model on the netlists ({circuit})"
+        if bench == "model":
+            return f"model against transistors ({circuit})"
+        return circuit
 
 
 def folder_name(where):
@@ -462,9 +468,10 @@ def layout_table(sampler):
     return table(["Cell", "Area (um2)", "Extracted wiring (fF)", "DRC", "LVS"], lines)
 
 
+# What is open is the tree's own list, which may be newer than the run.
 def open_table(build):
     lines = []
-    for line in tree_file(build, "signoff/pending").read_text().splitlines():
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         if not line.strip():
             continue
         item, _, text = line.strip().partition(" ")

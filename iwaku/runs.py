@@ -22,7 +22,9 @@ def ngspice(bench, folder, deck):
     """Runs a deck in folder; any error line or a non-zero exit stops the bench."""
     log = Path(folder) / f"{Path(deck).stem}.log"
     with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        # the full path lets benches/cpu_monitor.py tell the decks of different runs apart
+        done = subprocess.run(["ngspice", "-b", str(Path(folder, deck).resolve())], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERRORS.search(line)]
     if done.returncode != 0 or errors:
         sys.exit(f"{bench}: ngspice failed on {Path(folder) / deck}: "

@@ -66,3 +66,18 @@ def test_an_empty_or_unparsed_monitor_file_fails(tmp_path):
         run_times.read_cpu(cpu)
     with pytest.raises(SystemExit):
         run_times.read_cpu(tmp_path / "missing.txt")
+
+
+def test_a_command_bench_sums_the_decks_of_its_folder(tmp_path):
+    folder = tmp_path / "iwaku"
+    run = folder / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    start, log = run / "command.log.cmd", run / "command.log"
+    start.write_text("python3 benches/model.py\n")
+    log.write_text("done\n")
+    os.utime(start, (1000, 1000))
+    os.utime(log, (1300, 1300))
+    cpu = tmp_path / "cpu.txt"
+    cpu.write_text(f"120.0 {run / 'frames.sp'}\n60.0 {run / 'hold.sp'}\n30.0 {tmp_path / 'elsewhere.sp'}\n")
+    text = run_times.table(folder, run_times.read_cpu(cpu))
+    assert "| model | tt | 5.0 | 3.0 |" in text

@@ -25,30 +25,30 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-Figures from the clean-clone run of commit ba17a87 (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below). The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted.
+Figures from the clean-clone run of commit 167aa7d (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), which ended SIGNOFF PASS on both configurations. The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted; the window and model rows come from the Python model on those same netlists. doc/datasheet.md gives every row at every corner, generated from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.065 | -1.979 | -1.984 | -2.148 | met |
-| gain_match: spread of the four centre gains (dB) | 0.5 | 0.053 | 0.042 | 0.046 | 0.056 | met |
-| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.5 | 55.0 | 54.8 | 53.9 | met |
+| sidelobe: model with mismatch, worst of 16 seeds (dB) | 38 (stretch 45) | 54.95 | 55.12 | 55.11 | 54.75 | met |
+| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.054 | -1.970 | -1.976 | -2.134 | met |
+| gain_match: spread of the four centre gains (dB) | 0.5 | 0.036 | 0.027 | 0.031 | 0.033 | met |
+| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.2 | 53.3 | 53.2 | 55.7 | met |
 | sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 83.98 | 79.00 | 77.27 | 88.84 | met |
 | sfdr_250mhz (stretch, sampling configuration) (dB) | 62 | 84.49 | 81.86 | 77.58 | 96.83 | met |
 | sfdr, whole-circuit configuration, nominal (dB) | 62 | 92.5 | 90.2 | 82.6 | 87.9 | met |
 | sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 91.1 | 84.9 | 80.5 | 86.9 | met |
 | noise: worst channel, without O (uVrms) | 300 | | 260 | | 289 | met |
-| coefficients: test mode, share of 40/240 (%) | 3 | 0.33 | 0.40 | 0.36 | 0.37 | met |
-| window_prediction (project's own): predicted side-lobe (dB) | 55 | 52.5 | 52.8 | 53.1 | 51.8 | open |
+| coefficients: test mode, share of 40/240 (%) | 3 | 0.17 | 0.25 | 0.24 | 0.20 | met |
 | power: test buffer off (mW) | 4 | 1.82 | | | | met |
-| first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.17 | 0.15 | 0.14 | 0.18 | met |
-| sidelobe (model, mismatch), stretch 45 dB | 38 | | | | | open: window bench not built |
-| model_agreement: channel-1 gain | 0.5 dB | | | | | open: model not built |
-| logic_bench, logic_reset | 0 | | | | | open: logic bench not built |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns | | | | | open: flow not built |
+| model_agreement: channel-1 centre gain, model against transistors (dB) | 0.5 | 0.003 | 0.002 | 0.003 | 0.010 | met |
+| logic_bench, logic_reset: failures, unknown outputs | 0 | 0, 0 | | | | met |
+| flow_violations, flow_setup, flow_hold (slow and fast corners in one run) | 0, 0 ns, 0 ns | 0, 0.554 ns, 0.109 ns | | | | met |
+| window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.7 | 56.5 | 56.4 | 56.2 | met |
+| first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.27 | 0.24 | 0.23 | 0.28 | met |
 
-The clean-clone run of the commit before, 60afb12, read 2.82 mW of power, because the test buffer's new input stage then drew 0.33 mA from VDDH while off (doc/notes/testbuf_kickback.md). The centre gains at tt are -2.065 dB (DC), -2.028 dB (I), -2.012 dB (Q) and -2.012 dB (fs/2). With the O opening counted, the noise is 461 uVrms at ss_hot and 514 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis.
+The centre gains at tt are -2.054 dB (DC), -2.031 dB (I), -2.018 dB (Q) and -2.027 dB (fs/2). The model predicts the channel-1 gain from block runs at each corner (-2.034 dB at tt against -2.031 dB on the transistors). With the O opening counted, the noise is 462 uVrms at ss_hot and 515 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. The flow's slacks at 250 MHz are 0.054 ns (setup) and 0.109 ns (hold), printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
 
-The project's own rows (CI run, every one met but window_prediction): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6343 V (3.635 V); the test mux's gates within 85 mV of VDDH and no missed flip; the sequencer's testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
+The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6344 V (3.635 V); the test mux's gates within 88 mV of VDDH and no missed flip; the sequencer's older testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
 ## Blocks
 
@@ -92,31 +92,32 @@ The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard c
 
 ## Run times
 
-The clean-clone run of 60afb12 took 3,566 s (59 minutes) with an empty HOME on 8 cores, and that of ba17a87 took 3,351 s (56 minutes), against the 50 minutes aimed at (signoff/pending lists it). The table is from the run of 60afb12. It ran the main configuration (3,444 s of simulation) and, beside it on three cores, the sampling configuration (3,548 s), so 11 runs shared the 8 cores for most of the hour. The minutes below are the wall time of each run under that load, not its CPU time: alone, a sampler run takes about a minute and a testmode run about 22 minutes (testmode run of the dev tree, four corners at once).
+The CI run took 4,217 s (70 minutes) with an empty HOME on 8 cores, against the 50 minutes aimed at, and 60 with the model, window, logic and flow benches (signoff/pending lists it). The main configuration's checks took 3,725 s of simulation and 470 s for the planted faults; the sampling configuration ran beside it on four slots. CPU minutes come from benches/cpu_monitor.py, which reads every ngspice process's CPU time every 2 s; wall minutes run from a deck being written to its log's last line, so they include the waiting of a run that shares its core. In that run the monitor did not yet tell apart the decks of the command benches, which ran by relative name, so the model bench shows wall time only (7.3 to 7.8 minutes a corner, of which 4 to 5 minutes of CPU in dev runs at tt and ss_cold); the window bench takes about a second a seed, the logic bench 9 s and the flow about 2.5 CPU minutes.
 
-| Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | Minutes |
+| Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| iwaku | boost |  | 0.5 | 0.4 | 0.6 |  | 1.5 |
-| iwaku | channels | 24.1 | 20.2 | 22.2 | 19.5 |  | 86.0 |
-| iwaku | clkgen | 1.0 | 0.9 | 0.9 | 1.0 | 15 more runs, 14.8 | 18.6 |
+| iwaku | boost |  | 0.4 | 0.3 | 0.3 |  | 1.0 |
+| iwaku | channels | 17.7 | 14.6 | 16.9 | 15.5 |  | 64.7 |
+| iwaku | clkgen | 0.8 | 0.7 | 0.8 | 0.9 | 15 more runs, 10.7 | 13.9 |
 | iwaku | noise |  | 0.1 |  | 0.1 |  | 0.2 |
-| iwaku | phases | 7.2 | 6.3 | 6.7 | 6.5 |  | 26.7 |
-| iwaku | power | 12.3 |  |  |  |  | 12.3 |
-| iwaku | rocheck |  | 0.6 | 0.7 |  | 1 more runs, 0.5 | 1.8 |
-| iwaku | sampler | 4.9 | 4.6 | 4.7 | 4.8 | 4 more runs, 18.1 | 37.1 |
-| iwaku | sequencer_cosim | 1.1 |  |  |  |  | 1.1 |
-| iwaku | settling |  | 1.4 | 1.2 |  |  | 2.6 |
-| iwaku | stress |  |  |  |  | 1 more runs, 20.8 | 20.8 |
-| iwaku | testmode | 35.0 | 32.0 | 34.4 | 34.0 |  | 135.4 |
-| iwaku | testmux | 1.7 | 1.8 | 1.5 | 1.7 |  | 6.7 |
-| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 175.3 |
-| all | | | | | | | 526 |
+| iwaku | phases | 5.0 | 4.3 | 4.8 | 4.5 |  | 18.6 |
+| iwaku | power | 9.6 |  |  |  |  | 9.6 |
+| iwaku | rocheck |  | 0.4 | 0.4 |  | 1 more run, 0.4 | 1.2 |
+| iwaku | sampler | 3.5 | 3.3 | 3.4 | 3.4 | 4 more runs, 12.5 | 26.1 |
+| iwaku | sequencer_cosim | 0.8 |  |  |  |  | 0.8 |
+| iwaku | settling |  | 0.9 | 0.9 |  |  | 1.8 |
+| iwaku | stress |  |  |  |  | 1 run, 20.3 | 20.3 |
+| iwaku | testmode | 28.2 | 25.9 | 29.1 | 28.5 |  | 111.7 |
+| iwaku | testmux | 1.1 | 1.1 | 1.1 | 1.1 |  | 4.4 |
+| iwaku | model (wall minutes, CPU not recorded) | 7.8 | 7.3 | 7.7 | 7.7 |  | about 20 CPU |
+| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 151.5 |
+| all | | | | | | | about 450 |
 
-The testmode runs started 9 minutes in and ended after 44 minutes. signoff starts the runs in the order of their rows, so the stress run, whose rows come late, started only after 37 minutes, and the sampling configuration's 24 short runs, three at a time under the load, took as long as the main configuration. The testmode deck runs the sequencer as event-driven gates, which halved its cost (doc/notes/sequencer_events_view.md). The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md).
+The runs add up to about 450 CPU minutes, 56 minutes of all 8 cores before any build, so no order of the runs fits 50 or 60 minutes. Under the full load a testmode run took 26 to 29 CPU minutes and 41 to 45 minutes of wall time; alone it takes about 22. The testmode deck runs the sequencer as event-driven gates, which halved its cost (doc/notes/sequencer_events_view.md); the channels deck with that view moved isolation by 0.20 dB at tt, so it keeps the kit cells. The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md), and a sampler run of the sampling configuration, with Magic's own netlist of every finger, takes about 5 CPU minutes alone.
 
 ## Commands
 
-The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. Its simulation took 9.5 minutes on one core here beside six other runs, and `make demo` took 9.1 minutes on the tree before the reset switches were widened.
+The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. On a fresh clone of 3e78364 it took 7.8 minutes, build included, with two other runs on the machine.
 
     make demo
 
@@ -124,9 +125,9 @@ The tests, as CI runs them (build from source, draw and extract the layouts, pyt
 
     make test
 
-`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI.
+`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI. `make release` runs `signoff run --release` on each configuration; it has not been run yet. `python3 doc/datasheet.py BUILD --run NAME` regenerates doc/datasheet.md and its plots from a run's build folder.
 
-The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Magic and netgen (through signoff), and a Python with the klayout module in $PYTHON_EXE, into which .ci/run installs gdstk. .ci/run installs the Python packages and runs `make test`.
+The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Magic and netgen (through signoff), the stock OpenROAD flow under $FLOW_HOME with OpenROAD, KLayout and eqy, and a Python with the klayout module in $PYTHON_EXE, into which .ci/run installs gdstk. .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 

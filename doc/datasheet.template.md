@@ -153,6 +153,6 @@ Branches 1 to 3, the FFT, the drivers, the clock generator and the test path are
 
 ## Open items
 
-These items stood open in signoff/pending of the tree that made the run.
+These items stand open in signoff/pending. The release run (`make release`) has not been made yet.
 
 {{open_table}}
