@@ -125,7 +125,7 @@ The tests, as CI runs them (build from source, draw and extract the layouts, pyt
 
     make test
 
-`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI. `make release` runs `signoff run --release` on each configuration; it has not been run yet. `python3 doc/datasheet.py BUILD --run NAME` regenerates doc/datasheet.md and its plots from a run's build folder.
+`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI. `make release` runs `signoff run --release` on each configuration. Its run on the sampling configuration (signoff/iwaku_sampler.toml, tree of eb3f2eb) ended SIGNOFF PASS in 20 minutes on 8 cores; the main configuration's release run, about 70 minutes, has not been made yet. `python3 doc/datasheet.py BUILD --run NAME` regenerates doc/datasheet.md and its plots from a run's build folder.
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Magic and netgen (through signoff), the stock OpenROAD flow under $FLOW_HOME with OpenROAD, KLayout and eqy, and a Python with the klayout module in $PYTHON_EXE, into which .ci/run installs gdstk. .ci/run installs the Python packages and runs `make test`.
 

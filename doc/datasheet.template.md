@@ -153,6 +153,6 @@ Branches 1 to 3, the FFT, the drivers, the clock generator and the test path are
 
 ## Open items
 
-These items stand open in signoff/pending. The release run (`make release`) has not been made yet.
+These items stand open in signoff/pending. The release run (`make release`) ended SIGNOFF PASS on the sampling configuration (tree of eb3f2eb) and has not been made on the main configuration yet.
 
 {{open_table}}
