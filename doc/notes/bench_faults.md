@@ -8,3 +8,5 @@
 - Settling deck, branch 3: its slice sits on the buses with its halves swapped, so the first cut stepped the wrong half and measured a 46 % residue that was only the bench.
 - Stress deck, save list: the deck saves its device nodes by name, and the test buffer's new input stage (SP, SN, then DP, DN) was missing from it, so the post stopped with "device nodes not saved". Each new inner node of a whole-circuit cell must join the list; it now holds them.
 - Testmode deck, record length: when TOUT was first read at 70 to 90 % of each VALID window, the record still ended at 1,201 ns, 3 ns before the last window's reading ended, and the post refused the run. The deck now runs to 1,206 ns.
+- Model bench, record length: cut to one tone frame, the deck first stopped at 130 ns, while the one VALID window it reads runs from 87 to 154 ns at tt, so the post found no complete window. The deck now runs to 160 ns.
+- CI, sampling configuration at the lowest priority: its DRC and its runs waited for cores while the main configuration held all eight, so the DRC took 514 s instead of 23 s and the sampler runs left a tail of 14 minutes after the main configuration was done (CI run of 381a2aa). It now runs at normal priority on four slots.
