@@ -17,7 +17,7 @@ VIEWS = {
 
 def run_view(name, sources, folder):
     compiled = folder / f"tb_{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(compiled), str(BENCH)] +
+    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(BENCH.parent), "-o", str(compiled), str(BENCH)] +
                            [str(source) for source in sources], capture_output=True, text=True)
     # the kit's cell models draw 'sorry' notes on their timing paths, which zero-delay runs do not use
     notes = [line for line in (build.stdout + build.stderr).splitlines() if "sorry: ifnone" not in line]

@@ -12,7 +12,7 @@ module sequencer_check #(
     output int          checks, failures, unknowns
 );
 
-    localparam int R = 13, P1 = 14, RO = 15, P2 = 16, F1 = 17, F2 = 18, VALID = 19;
+    `include "pfb_sequencer_lines.svh"
 
     // PHASE TABLE
     // Enable lines list the cycles of their window, cycle 0 first. Levels
@@ -69,18 +69,6 @@ module sequencer_check #(
         return index >= 0 && marks[index];
     endfunction
 
-    function automatic string output_name(input int line);
-        case (line)
-            R: return "r_en";
-            P1: return "p1";
-            RO: return "ro_en";
-            P2: return "p2_en";
-            F1: return "f1_en";
-            F2: return "f2_en";
-            VALID: return "valid";
-            default: return $sformatf("s_en[%0d]", line);
-        endcase
-    endfunction
 
     function automatic string position();
         if (slot == HELD)

@@ -6,7 +6,7 @@ module tb_pfb_sequencer;
     localparam int HIGH = 2000;
     localparam int GAP = 500;
 
-    localparam int R = 13, P1 = 14, RO = 15, P2 = 16, F1 = 17, F2 = 18, VALID = 19;
+    `include "pfb_sequencer_lines.svh"
     localparam logic [19:0] PHI2_ENABLES = 20'h4_0000;  // f2_en
 
     logic        phi1 = 1'b0, phi2 = 1'b0;
@@ -21,18 +21,6 @@ module tb_pfb_sequencer;
 
     int passed = 0, failed = 0;
 
-    function automatic string output_name(int i);
-        case (i)
-            R: return "r_en";
-            P1: return "p1";
-            RO: return "ro_en";
-            P2: return "p2_en";
-            F1: return "f1_en";
-            F2: return "f2_en";
-            VALID: return "valid";
-            default: return $sformatf("s_en[%0d]", i);
-        endcase
-    endfunction
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
