@@ -117,7 +117,7 @@ The runs add up to about 450 CPU minutes, 56 minutes of all 8 cores before any b
 
 ## Commands
 
-The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. On a fresh clone of 3e78364 it took 7.8 minutes, build included, with two other runs on the machine.
+The main job, on a fresh machine: the whole circuit at the typical corner from a ramped start-up over two frames with an fs/4 tone (the power bench), with the four outputs plotted to build/outputs_tt.png. On a fresh clone of e4c4699 with an empty HOME it took 465 s (7.8 minutes), build included, with no other run on the machine.
 
     make demo
 
