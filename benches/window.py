@@ -7,12 +7,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from iwaku.mismatch import read_raw, unit_deck, unit_values
+from iwaku.coupling import coupling_units, input_coupling
 from iwaku.model import array_from_netlist, window
 from iwaku.runs import ngspice, setting
 
 TOP = ROOT / "cells" / "pfb_top.spice"
-
-
 
 
 def main():
@@ -22,7 +21,9 @@ def main():
     # The top is a schematic that the whole-circuit decks include as it is, so it is read here
     # too, after the cells that signoff gives.
     try:
-        array = array_from_netlist(netlist.read_text() + "\n" + TOP.read_text())
+        text = netlist.read_text() + "\n" + TOP.read_text()
+        array = array_from_netlist(text)
+        couplings = input_coupling(text)
     except (OSError, ValueError) as error:
         sys.exit(f"window: {netlist} and {TOP}: {error}")
 
@@ -46,6 +47,14 @@ def main():
     print(f"unit_sigma_pct = {every.std(ddof=1) / every.mean() * 100:.4f}")
     print(f"coef_error_pct = {result.coef_error_pct:.4f}")
     print(f"sidelobe_db = {result.sidelobe_db:.3f}")
+
+    # INPUT COUPLING
+    # what the held nodes keep of the differential input at the opening of O, from the netlist's capacitors
+    branches, total = coupling_units(couplings)
+    for coupling in couplings:
+        print(f"{coupling.node}: {coupling.own * 1e15:.3f} fF to its own input, {coupling.other * 1e15:.3f} fF to the other")
+    print("coupling by branch (units): " + ", ".join(f"{branch} {value:+.4f}" for branch, value in branches.items()))
+    print(f"coupling_units = {abs(total):.4f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import UNIT_SIZE
 
 FREQUENCY = 1e6
 LOAD_SIZE = (11.5e-6, 11.5e-6)      # the benches' 200 fF output load
@@ -19,10 +18,10 @@ def unit_deck(array, header, raw="units.raw"):
     count = 0
     for group in array.groups:
         lines.append(f"* {group.node}, tap {group.tap}, half {group.half}{group.side}")
-        for _ in range(group.units):
+        for width, length in group.unit_sizes():
             count += 1
             lines += [f"VU{count} u{count} 0 dc 0 ac 1",
-                      f"XU{count} u{count} 0 cap_cmim w={UNIT_SIZE[0] * 1e6:.3f}u l={UNIT_SIZE[1] * 1e6:.3f}u"]
+                      f"XU{count} u{count} 0 cap_cmim w={width * 1e6:.3f}u l={length * 1e6:.3f}u"]
     lines += ["", "* OUTPUT LOAD",
               "VLOAD load 0 dc 0 ac 1",
               f"XLOAD load 0 cap_cmim w={LOAD_SIZE[0] * 1e6:.2f}u l={LOAD_SIZE[1] * 1e6:.2f}u",

@@ -9,6 +9,8 @@ from .tester import coef_error_pct, coefficients, sidelobe_db
 
 UNIT = 25e-15               # nominal cap_cmim unit, 4.03 um square
 UNIT_SIZE = (4.03e-6, 4.03e-6)
+MIM_AREA = 1.5e-3           # cap_cmim, F/m2
+MIM_EDGE = 40e-12           # cap_cmim, F/m of perimeter
 LOAD = 200e-15              # ADC stand-in on every output line
 SWITCHES = ("sg13_lv_nmos",)
 INPUTS = {"VINP": "P", "VINN": "N"}
@@ -33,6 +35,15 @@ class Group:
     shared: float = 0.0         # fixed parasitic to the input line, which holds no sample
     switches: float = 0.0       # junctions and overlaps of its switches, measured at the corner
     held: float = 1.0           # held over tracked voltage once the sampling switch opens, measured
+    sizes: tuple = ()           # (w, l) of every unit where one is trimmed, else empty
+
+    def unit_sizes(self):
+        return list(self.sizes) if self.sizes else [UNIT_SIZE] * self.units
+
+    @property
+    def weight(self):
+        """Nominal capacitance of the group's units, in units."""
+        return float(sum(mim_ratio(size) for size in self.unit_sizes()))
 
 
 @dataclass
@@ -57,6 +68,13 @@ class Element:
 
     def parameter(self, name, default=None):
         return dict(self.parameters).get(name, default)
+
+
+def mim_ratio(size):
+    """Nominal cap_cmim of size (w, l) over that of a unit."""
+    def value(w, l):
+        return MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
+    return value(*size) / value(*UNIT_SIZE)
 
 
 def ideal_array():
@@ -158,8 +176,12 @@ def array_from_netlist(text, top="pfb_top"):
     groups = {}
 
     # SUB-GROUPS
+    # An off finger (gate on VSS) beside each sampling switch ties its top plate to the other input.
+    fingers = [switch for switch in switches if switch.nodes[1] == "VSS"]
     for switch in switches:
         drain, gate, source = switch.nodes[:3]
+        if switch in fingers:
+            continue
         for input_, node in ((drain, source), (source, drain)):
             if input_ not in INPUTS or node in INPUTS:
                 continue
@@ -182,6 +204,12 @@ def array_from_netlist(text, top="pfb_top"):
                 raise ValueError(f"{node} of side {group.side} shares onto {bus}")
             group.half = match[1]
 
+    for finger in fingers:
+        drain, _, source = finger.nodes[:3]
+        for input_, node in ((drain, source), (source, drain)):
+            if input_ in INPUTS and (node not in groups or groups[node].side == INPUTS[input_]):
+                raise ValueError(f"{finger.name}: an off finger from {input_} onto {node}, not a top plate of the other side")
+
     for group in groups.values():
         if not group.half:
             raise ValueError(f"{group.node} (tap {group.tap}) has no sharing switch to a half bus")
@@ -200,9 +228,12 @@ def array_from_netlist(text, top="pfb_top"):
         if not signal:
             continue
         size = (spice_number(element.parameter("w", "0")), spice_number(element.parameter("l", "0")))
-        if plus not in groups or minus != "VSS" or not np.allclose(size, UNIT_SIZE, rtol=1e-3):
+        if plus not in groups or minus != "VSS" or not 0.8 < mim_ratio(size) < 1.2:
             raise ValueError(f"{element.name}: a cap_cmim on {', '.join(signal)} that is not a unit to VSS")
-        groups[plus].units += int(spice_number(element.parameter("m", "1")))
+        count = int(spice_number(element.parameter("m", "1")))
+        group = groups[plus]
+        group.sizes += (size,) * count
+        group.units += count
 
     # FIXED PARASITICS
     for element in elements:
@@ -212,6 +243,8 @@ def array_from_netlist(text, top="pfb_top"):
     for group in array.groups:
         if group.units == 0:
             raise ValueError(f"{group.node} (tap {group.tap}) has no unit")
+        if np.allclose(group.sizes, [UNIT_SIZE], rtol=1e-3):
+            group.sizes = ()
     return array
 
 
@@ -275,7 +308,7 @@ def frame_network(array, units=UNIT, load=LOAD):
     line's own after O opens.
     """
     if np.isscalar(units):
-        units = [np.full(group.units, float(units)) for group in array.groups]
+        units = [float(units) * np.array([mim_ratio(size) for size in group.unit_sizes()]) for group in array.groups]
     if len(units) != len(array.groups):
         raise ValueError(f"{len(units)} unit lists for {len(array.groups)} groups")
     for group, values in zip(array.groups, units):

@@ -213,7 +213,7 @@ def add_switches(array, runs, unit, wiring):
         return sum(runs[state][net] - runs[base][net] for net in nets)
 
     for group in array.groups:
-        group.switches = extra(group.node, group.units)
+        group.switches = extra(group.node, group.weight)
     for net in runs["hold"]:
         if match := BUS.fullmatch(net):
             array.switches[match[1], match[2]] = extra(net)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from iwaku.charge import HALVES, WINDOW, Network, Step, frame
+from iwaku.coupling import coupling_units, input_coupling
 from iwaku.model import (UNIT, Array, array_from_netlist, frame_network, ideal_array, run_frame,
                          spice_number, window)
 
@@ -232,12 +233,63 @@ def edited(old, new):
     (edited("Cw4 net_4_1 VSS 4.5f", "Cw4 net_4_1 VSS 4.5q"), "cannot read"),
     (edited("Cw4 net_4_1 VSS 4.5f", "Rw4 net_4_1 VSS 4.5"), "only instances and capacitors"),
     (edited("XS0 VINP VINN GP0", "XS0 VINP GP0"), "ports"),
+    (edited("X18 VSS VSS", "X19 t0ap VSS VINP VSS sg13_lv_nmos w=0.5u l=0.13u\nX18 VSS VSS"), "off finger"),
+    (edited("X18 VSS VSS", "X19 VINN VSS AP VSS sg13_lv_nmos w=0.5u l=0.13u\nX18 VSS VSS"), "off finger"),
 ])
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(ValueError, match=message):
         array_from_netlist(text, top="case_top")
 
 
+def test_trimmed_unit_and_off_fingers():
+    text = edited("X11 t0ap VSS cap_cmim l=4.03u w=4.03u", "X11 t0ap VSS cap_cmim l=3.9u w=3.9u\n"
+                  "X19 t0ap VSS VINN VSS sg13_lv_nmos w=0.5u l=0.13u\nX20 VINP VSS t0an VSS sg13_lv_nmos w=0.5u l=0.13u")
+    groups = {group.node: group for group in array_from_netlist(text, top="case_top").groups}
+    trimmed = (1.5e-3 * 3.9 ** 2 + 40e-6 * 4 * 3.9) / (1.5e-3 * 4.03 ** 2 + 40e-6 * 4 * 4.03)
+    assert (groups["XS0.T0AP"].units, groups["XS0.T0AP"].weight) == (1, pytest.approx(trimmed))
+    assert groups["XS0.T0AP"].weight == pytest.approx(0.9374, abs=1e-4)
+    assert (groups["XS0.NET_4_3"].units, groups["XS0.NET_4_3"].weight, groups["XS0.NET_4_3"].sizes) == (6, 6.0, ())
+    assert sorted(groups) == ["XS0.NET_4_1", "XS0.NET_4_2", "XS0.NET_4_3", "XS0.T0AN", "XS0.T0AP"]
+
+    # a trimmed unit holds its own share of the sample
+    array = ideal_array()
+    end = next(group for group in array.groups if group.tap == 0 and group.side == "P")
+    end.sizes = ((3.9e-6, 3.9e-6),)
+    network, _, _ = frame_network(array, UNIT, load=0.0)
+    assert network.capacitance[network.index[end.node]] == pytest.approx(trimmed * UNIT)
+
+
 def test_missing_top_fails():
     with pytest.raises(ValueError, match="no subcircuit"):
         array_from_netlist((CASES / "window_extracted.spice").read_text(), top="pfb_top")
+
+
+# INPUT COUPLING
+
+def test_input_coupling_of_the_extracted_case():
+    couplings = input_coupling((CASES / "window_extracted.spice").read_text(), top="case_top")
+    assert [(c.node, c.side, c.branch) for c in couplings] == [("XS0.T0AP", "P", 0)]
+    assert couplings[0].own == pytest.approx(5.7e-17)
+    branches, total = coupling_units(couplings)
+    assert total == pytest.approx(5.7e-17 / 2 / UNIT)
+    assert branches == {0: pytest.approx(total), 1: 0.0, 2: 0.0, 3: 0.0}
+
+
+def test_input_coupling_cancels_and_adds():
+    text = edited("Cw2 t0ap AP 5.72e-17", "Cw2 t0ap AP 5.72e-17\nCx1 t0ap VINN 5.7e-17\nCx2 VINN AN 2e-15\n"
+                  "Cx3 AN VINP 0.5e-15")
+    couplings = {c.node: c for c in input_coupling(text, top="case_top")}
+    assert couplings["XS0.T0AP"].left == pytest.approx(0.0, abs=1e-24)
+    assert (couplings["Z0AN"].own, couplings["Z0AN"].other) == (pytest.approx(2e-15), pytest.approx(0.5e-15))
+    # the N side's own coupling adds to the P side's with the same sign
+    assert coupling_units(couplings.values())[1] == pytest.approx(1.5e-15 / 2 / UNIT)
+
+    text = edited("Cw1 t0ap VINP 5.7e-17", "Cw1 t0ap VINN 5.7e-17")
+    assert coupling_units(input_coupling(text, top="case_top"))[1] == pytest.approx(-5.7e-17 / 2 / UNIT)
+
+
+def test_input_coupling_of_a_garbled_netlist_fails():
+    with pytest.raises(ValueError, match="cannot read"):
+        input_coupling(edited("Cw1 t0ap VINP 5.7e-17", "Cw1 t0ap VINP 5.7x"), top="case_top")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        input_coupling((CASES / "window_extracted.spice").read_text(), top="pfb_top")
