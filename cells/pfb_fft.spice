@@ -22,12 +22,13 @@ XR3BP Z3BP R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XR3BN Z3BN R VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * STAGE 1
-* 16 um: the join runs through both halves' sharing switches as well
+* 16 um: the join runs through both halves' sharing switches as well. An even finger count gives the
+* drain less junction than the source, so stages 1 and 2 put one drain and one source on every half.
 * a = z0A + z2A, c = z1A + z3A straight
 XF1AP0 Z0AP F1 Z2AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XF1AN0 Z0AN F1 Z2AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF1AP1 Z1AP F1 Z3AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF1AN1 Z1AN F1 Z3AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF1AP1 Z3AP F1 Z1AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF1AN1 Z3AN F1 Z1AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * b = z0B - z2B, d = z1B - z3B through swapped lines
 XF1BP0 Z0BP F1 Z2BN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XF1BN0 Z0BN F1 Z2BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
@@ -36,15 +37,15 @@ XF1BN1 Z1BN F1 Z3BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 * STAGE 2
 * X0 = a + c straight, X2 = a - c swapped
-XF2P0 Z0AP F2 Z1AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF2N0 Z0AN F2 Z1AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2P0 Z1AP F2 Z0AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2N0 Z1AN F2 Z0AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XF2P2 Z2AP F2 Z3AN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XF2N2 Z2AN F2 Z3AP VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * After F1 the B halves of a pair hold opposite values, so the F1 swap is repeated here
-XF2PI Z0BP F2 Z2BN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF2NI Z0BN F2 Z2BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF2PQ Z1BP F2 Z3BN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XF2NQ Z1BN F2 Z3BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2PI Z2BN F2 Z0BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2NI Z2BP F2 Z0BN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2PQ Z3BN F2 Z1BP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XF2NQ Z3BP F2 Z1BN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 * OUTPUT SWITCHES
 * 4 um: the 200 fF load settles through it well inside the phi2 window
@@ -57,6 +58,18 @@ XOPQ Z1BN O OUT1QP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XONQ Z1BP O OUT1QN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XOP2 Z2AP O OUT2P  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XON2 Z2AN O OUT2N  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* DUMMY OUTPUT JUNCTIONS
+* Halves 1A, 2B, 3A and 3B carry no output switch. Without these their branches weighed about 2 fF of
+* bus less than the others, which alone took the side-lobe from 59.6 to 56.7 dB.
+XJ1AP Z1AP VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ1AN Z1AN VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ2BP Z2BP VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ2BN Z2BN VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ3AP Z3AP VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ3AN Z3AN VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ3BP Z3BP VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XJ3BN Z3BN VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * OUTPUT RESETS
 XRO0P OUT0P  RO VCM VSS sg13_lv_nmos w=2u l=0.13u

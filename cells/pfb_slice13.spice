@@ -11,6 +11,18 @@ XS5AN VINN GN5 T5AN VSS sg13_lv_nmos w=13u l=0.13u ng=7
 XS5BN VINN GN5 T5BN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
 XS9BN VINN GN9 T9BN VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
 
+* CROSS-COUPLED OFF FINGERS
+* One a sampling switch, as wide, from the other input: a held plate then follows both inputs
+* alike through its off devices and their strips, so the differential input leaves no charge on it
+XX1AP VINN VSS T1AP VSS sg13_lv_nmos w=2u l=0.13u
+XX5AP VINN VSS T5AP VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XX5BP VINN VSS T5BP VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XX9BP VINN VSS T9BP VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
+XX1AN VINP VSS T1AN VSS sg13_lv_nmos w=2u l=0.13u
+XX5AN VINP VSS T5AN VSS sg13_lv_nmos w=13u l=0.13u ng=7
+XX5BN VINP VSS T5BN VSS sg13_lv_nmos w=5.5u l=0.13u ng=3
+XX9BN VINP VSS T9BN VSS sg13_lv_nmos w=9.5u l=0.13u ng=5
+
 * GATE LOAD DUMMIES
 * Every tap line carries 40 units of switch
 XD1P VINP GP1 VINP VSS sg13_lv_nmos w=18u l=0.13u ng=9
@@ -48,16 +60,20 @@ XC9BN T9BN VSS cap_cmim w=4.03u l=4.03u m=19
 * WIRE ESTIMATES
 * Drawn like branch 0, one sub-group a row of up to six units. Branch 0's extraction puts
 * 1.44 fF a unit and a 1.90 fF stub a row from a top plate to ground and the gate and P1
-* lines, and 0.052 fF a unit to each of the input line and the half bus. The last two hold
-* no sample, so they are not lumped to ground.
+* lines, and 0.052 fF a unit to each of the two input lines and the half bus. The last three
+* hold no sample, so they are not lumped to ground.
 CW1AP T1AP VSS 7.66f
 CW5AP T5AP VSS 46.94f
 CW5BP T5BP VSS 19.64f
 CW9BP T9BP VSS 34.96f
 CI1AP T1AP VINP 0.21f
+CX1AP T1AP VINN 0.21f
 CI5AP T5AP VINP 1.35f
+CX5AP T5AP VINN 1.35f
 CI5BP T5BP VINP 0.57f
+CX5BP T5BP VINN 0.57f
 CI9BP T9BP VINP 0.99f
+CX9BP T9BP VINN 0.99f
 CB1AP T1AP AP 0.21f
 CB5AP T5AP AP 1.35f
 CB5BP T5BP BP 0.57f
@@ -67,9 +83,13 @@ CW5AN T5AN VSS 46.94f
 CW5BN T5BN VSS 19.64f
 CW9BN T9BN VSS 34.96f
 CI1AN T1AN VINN 0.21f
+CX1AN T1AN VINP 0.21f
 CI5AN T5AN VINN 1.35f
+CX5AN T5AN VINP 1.35f
 CI5BN T5BN VINN 0.57f
+CX5BN T5BN VINP 0.57f
 CI9BN T9BN VINN 0.99f
+CX9BN T9BN VINP 0.99f
 CB1AN T1AN AN 0.21f
 CB5AN T5AN AN 1.35f
 CB5BN T5BN BN 0.57f

@@ -11,6 +11,18 @@ XS6AN  VINN GN6  T6AN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
 XS6BN  VINN GN6  T6BN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
 XS10BN VINN GN10 T10BN VSS sg13_lv_nmos w=5u l=0.13u ng=3
 
+* CROSS-COUPLED OFF FINGERS
+* One a sampling switch, as wide, from the other input: a held plate then follows both inputs
+* alike through its off devices and their strips, so the differential input leaves no charge on it
+XX2AP  VINN VSS T2AP  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XX6AP  VINN VSS T6AP  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XX6BP  VINN VSS T6BP  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XX10BP VINN VSS T10BP VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XX2AN  VINP VSS T2AN  VSS sg13_lv_nmos w=5u l=0.13u ng=3
+XX6AN  VINP VSS T6AN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XX6BN  VINP VSS T6BN  VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XX10BN VINP VSS T10BN VSS sg13_lv_nmos w=5u l=0.13u ng=3
+
 * GATE LOAD DUMMIES
 * Tap 6 is the 40-unit reference and needs none
 XD2P  VINP GP2  VINP VSS sg13_lv_nmos w=15u l=0.13u ng=8
@@ -46,16 +58,20 @@ XC10BN T10BN VSS cap_cmim w=4.03u l=4.03u m=10
 * WIRE ESTIMATES
 * Drawn like branch 0, one sub-group a row of up to six units. Branch 0's extraction puts
 * 1.44 fF a unit and a 1.90 fF stub a row from a top plate to ground and the gate and P1
-* lines, and 0.052 fF a unit to each of the input line and the half bus. The last two hold
-* no sample, so they are not lumped to ground.
+* lines, and 0.052 fF a unit to each of the two input lines and the half bus. The last three
+* hold no sample, so they are not lumped to ground.
 CW2AP T2AP VSS 18.20f
 CW6AP T6AP VSS 36.40f
 CW6BP T6BP VSS 36.40f
 CW10BP T10BP VSS 18.20f
 CI2AP T2AP VINP 0.52f
+CX2AP T2AP VINN 0.52f
 CI6AP T6AP VINP 1.04f
+CX6AP T6AP VINN 1.04f
 CI6BP T6BP VINP 1.04f
+CX6BP T6BP VINN 1.04f
 CI10BP T10BP VINP 0.52f
+CX10BP T10BP VINN 0.52f
 CB2AP T2AP AP 0.52f
 CB6AP T6AP AP 1.04f
 CB6BP T6BP BP 1.04f
@@ -65,9 +81,13 @@ CW6AN T6AN VSS 36.40f
 CW6BN T6BN VSS 36.40f
 CW10BN T10BN VSS 18.20f
 CI2AN T2AN VINN 0.52f
+CX2AN T2AN VINP 0.52f
 CI6AN T6AN VINN 1.04f
+CX6AN T6AN VINP 1.04f
 CI6BN T6BN VINN 1.04f
+CX6BN T6BN VINP 1.04f
 CI10BN T10BN VINN 0.52f
+CX10BN T10BN VINP 0.52f
 CB2AN T2AN AN 0.52f
 CB6AN T6AN AN 1.04f
 CB6BN T6BN BN 1.04f
