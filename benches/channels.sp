@@ -1,8 +1,10 @@
-* channels: whole circuit from a ramped start-up, a zero frame and four centre tones in three frames
+* channels: whole circuit from a ramped start-up, centre tones and channel 0's highest lobes, one tone a frame
 .include $ROOT/cells/pfb_top.spice
 .include $ROOT/build/rtl/pfb_sequencer_cells.spice
 
 .param fs=200e6 amp=0.2 vcm=0.4
+* the two lobes beyond the first null that the model gives highest for channel 0, in fs
+.param lobea=0.2138 lobeb=0.2982
 .func edge(x) {min(max(x/1n, 0), 1)}
 .func frame(t0) {edge(time-t0+0.5n) - edge(time-t0-79.5n)}
 
@@ -30,13 +32,21 @@ RTC0 tlow tc0 50
 RTC1 tlow tc1 50
 
 * INPUT
-* Frame j (cycle 0 at 11 ns + 80 ns j) sees its tones from its cycle 15 before to its cycle 14, with 1 ns
-* edges in between. Frame 0 is the zero-input frame, frame 1 carries DC and fs/2 together, whose leakage into
-* each other is far below the figures' resolution, and frames 2 and 3 carry fs/4 at 0 and 90 degrees. Tone
-* phases count from the nominal sampling of tap 0, the clock fall 2.5 ns into cycle 0.
-BST stim 0 V = amp*frame(86n)*(1 + cos(2*pi*fs/2*(time-93.5n)))
-+ + amp*frame(166n)*cos(2*pi*fs/4*(time-173.5n))
-+ + amp*frame(246n)*cos(2*pi*fs/4*(time-253.5n)+pi/2)
+* Frame j opens its cycle 0 at 11 ns + 80 ns j. Its tone runs from the middle of phi2 in the cycle 15
+* before it to the same point of its own cycle 15, so that no edge falls inside an opening of O, the
+* release of R or a tracking window, and the buses, the held plates and the outputs all see the tone
+* until their own opening. Frame 0 is the first that VALID marks after start-up and frame 1 the
+* zero-input reference in steady state. Frame 2 carries DC and fs/2 together, whose leakage into each
+* other is far below the figures' resolution, frames 3 and 4 fs/4 at 0 and 90 degrees, and frames 5 to 8
+* the two lobes at 0 and 90 degrees. Phases count from the nominal sampling of tap 0, the clock fall
+* 2.5 ns into cycle 0.
+BST stim 0 V = amp*frame(169.75n)*(1 + cos(2*pi*fs/2*(time-173.5n)))
++ + amp*frame(249.75n)*cos(2*pi*fs/4*(time-253.5n))
++ + amp*frame(329.75n)*cos(2*pi*fs/4*(time-333.5n)+pi/2)
++ + amp*frame(409.75n)*cos(2*pi*lobea*fs*(time-413.5n))
++ + amp*frame(489.75n)*cos(2*pi*lobea*fs*(time-493.5n)+pi/2)
++ + amp*frame(569.75n)*cos(2*pi*lobeb*fs*(time-573.5n))
++ + amp*frame(649.75n)*cos(2*pi*lobeb*fs*(time-653.5n)+pi/2)
 EP inp0 vcm stim 0 0.5
 EN inn0 vcm stim 0 -0.5
 RINP inp0 vinp 50
@@ -63,7 +73,7 @@ CTN toutn 0 5p
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)
-tran 0.1n 370n uic
+tran 0.1n 770n uic
 set wr_singlescale
 set wr_vecnames
 wrdata channels.dat v(out0p) v(out0n) v(out1ip) v(out1in) v(out1qp) v(out1qn) v(out2p) v(out2n) v(valid) v(xdut.gp0) v(stim)

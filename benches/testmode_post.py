@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from iwaku.frames import sample_frames
-from iwaku.tester import coef_error_pct, coefficients, verdict
+from iwaku.tester import coef_error_pct, coefficients, tap_error_pct, verdict
 from iwaku.waveform import read_wrdata
 
 TAPS = 13
@@ -39,6 +39,8 @@ def main():
     print(f"coef_error_x0_pct = {coef_error_pct(direct):.4f}")
     print(f"predicted_sidelobe_db = {tester.sidelobe_db:.3f}")
     print(f"coef_error_pct = {tester.coef_error_pct:.4f}")
+    # the one-unit taps against one unit
+    print(f"end_tap_error_pct = {tap_error_pct(coefs, (0, TAPS - 1)):.3f}")
     print(f"tester_pass = {int(tester.passed)}")
 
 

@@ -13,18 +13,30 @@ def decibels(ratio):
     return 20 * math.log10(max(ratio, GAIN_FLOOR))
 
 
+def _real(value, what, frame):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"frame {frame}: {what} {value!r}")
+    return float(value)
+
+
 def _tone(spec, frame):
-    """Normalized tone of one schedule entry: ("dc",), ("fs2",) or ("fs4", phase in degrees)."""
+    """Normalized tone of one schedule entry.
+
+    ("dc",), ("fs2",), ("fs4", phase) or ("lobe", frequency over fs, phase),
+    phases in degrees from the nominal sampling instant of tap 0.
+    """
     if not isinstance(spec, tuple) or not spec:
         raise ValueError(f"frame {frame}: tone {spec!r} is not a tuple")
     kind, arguments = spec[0], spec[1:]
     if kind in ("dc", "fs2") and not arguments:
         return (kind,)
     if kind == "fs4" and len(arguments) == 1:
-        phase = arguments[0]
-        if not isinstance(phase, numbers.Real) or not math.isfinite(phase):
-            raise ValueError(f"frame {frame}: fs/4 phase {phase!r}")
-        return (kind, round(phase % 360, 6))
+        return (kind, round(_real(arguments[0], "fs/4 phase", frame) % 360, 6))
+    if kind == "lobe" and len(arguments) == 2:
+        frequency = _real(arguments[0], "lobe frequency", frame)
+        if not 0 < frequency < 0.5:
+            raise ValueError(f"frame {frame}: lobe frequency {frequency} is not between 0 and fs/2")
+        return (kind, round(frequency, 9), round(_real(arguments[1], "lobe phase", frame) % 360, 6))
     raise ValueError(f"frame {frame}: tone {spec!r} not understood")
 
 
@@ -41,7 +53,7 @@ def _check_reading(reading, frame):
     return values
 
 
-def tone_parts(readings, schedule, amplitude):
+def tone_parts(readings, schedule, amplitude, required=TONES):
     """Tone-dependent part of every output, a tone's frame less the zero frame, over the amplitude.
 
     A schedule entry is the tuple of tones that its frame carries, each at the
@@ -66,7 +78,7 @@ def tone_parts(readings, schedule, amplitude):
             carried[tone] = frame
     if zero is None:
         raise ValueError("schedule has no zero-input frame")
-    for tone in TONES:
+    for tone in required:
         if tone not in carried:
             raise ValueError(f"schedule has no {tone} frame")
 
@@ -91,6 +103,39 @@ def sampling_phase(readings, schedule, amplitude=1.0):
         return 0.0
     phase = cmath.phase(total)
     return phase if abs(phase) <= math.radians(30) else 0.0
+
+
+def lobe_figures(readings, schedule, amplitude, centre_gain):
+    """Channel 0's response to the lobe tones, and its side-lobe suppression in dB.
+
+    Each lobe frequency is carried at two phases 90 degrees apart, whose X0
+    parts are the real and imaginary parts of the response, so their root sum
+    of squares is its magnitude whatever the sampling lag. centre_gain is the
+    DC gain of channel 0; the suppression is taken at the highest lobe.
+    """
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise ValueError(f"amplitude {amplitude} must be positive")
+    if not (math.isfinite(centre_gain) and centre_gain > 0):
+        raise ValueError(f"channel 0 centre gain {centre_gain} must be positive")
+    part = tone_parts(readings, schedule, amplitude, required=())
+
+    phases = {}
+    for tone in part:
+        if tone[0] == "lobe":
+            phases.setdefault(tone[1], []).append(tone[2])
+    if not phases:
+        raise ValueError("schedule has no lobe tone")
+
+    levels = {}
+    for frequency, carried in sorted(phases.items()):
+        carried = sorted(carried)
+        if len(carried) != 2 or not math.isclose((carried[1] - carried[0]) % 180, 90, abs_tol=1e-6):
+            raise ValueError(f"lobe at {frequency} fs needs two phases 90 degrees apart, has {carried}")
+        levels[frequency] = math.hypot(*(part[("lobe", frequency, phase)]["X0"] for phase in carried))
+
+    highest = max(levels.values())
+    suppression = ISOLATION_CAP_DB if highest == 0 else min(ISOLATION_CAP_DB, decibels(centre_gain / highest))
+    return {"levels": levels, "sidelobe_db": suppression}
 
 
 def centre_figures(readings, schedule, amplitude, phase_fs4, phase_fs2):

@@ -39,6 +39,19 @@ def coef_error_pct(coefs, design=WINDOW):
     return float(np.max(np.abs(coefs - target)) / target.max() * 100)
 
 
+def tap_error_pct(coefs, taps, design=WINDOW):
+    """Largest error of the given taps against their own design weight, in percent of that weight."""
+    coefs = np.asarray(coefs, dtype=float)
+    design = np.asarray(design, dtype=float)
+    if coefs.shape != design.shape or not np.all(np.isfinite(coefs)):
+        raise ValueError(f"need {design.size} finite coefficients, got shape {coefs.shape}")
+    taps = list(taps)
+    if not taps or any(not isinstance(tap, (int, np.integer)) or not 0 <= tap < design.size for tap in taps):
+        raise ValueError(f"taps {taps} are not taps of a {design.size}-tap window")
+    target = design / design.sum()
+    return float(max(abs(coefs[tap] / target[tap] - 1) for tap in taps) * 100)
+
+
 def sidelobe_db(coefs):
     """Side-lobe suppression beyond the first null, in dB below the DC response."""
     coefs = np.asarray(coefs, dtype=float)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from iwaku.channels import centre_figures, decibels, sampling_phase
+from iwaku.channels import centre_figures, decibels, lobe_figures, sampling_phase
 
 SCHEDULE = [(), (("dc",), ("fs2",)), (("fs4", 0),), (("fs4", 90),)]
 AMPLITUDE = 0.2
@@ -164,3 +164,70 @@ def test_sampling_phase_of_swapped_i_and_q_is_nominal():
     assert phase == 0.0
     figures = centre_figures(frames, SCHEDULE, AMPLITUDE, phase, 2 * phase)
     assert figures["gains"]["1I"] < 0.2
+
+
+# SIDE-LOBES
+
+LOBES = [(), (("lobe", 0.2138, 0),), (("lobe", 0.2138, 90),), (("lobe", 0.2982, 30),), (("lobe", 0.2982, 120),)]
+
+
+def lobe_readings(responses, schedule=LOBES, offset=0.01):
+    """X0 of a bank whose channel-0 response at each lobe is the given complex number."""
+    frames = []
+    for entry in schedule:
+        out = {"X0": offset, "I": -offset, "Q": offset, "X2": 0.0}
+        for tone in entry:
+            response = responses[tone[1]]
+            out["X0"] += AMPLITUDE * abs(response) * math.cos(math.radians(tone[2]) + math.atan2(response.imag, response.real))
+        frames.append(out)
+    return frames
+
+
+def test_lobe_levels_whatever_the_phase():
+    responses = {0.2138: 0.8e-3 * complex(math.cos(1.1), math.sin(1.1)), 0.2982: 0.4e-3 * complex(-0.6, 0.8)}
+    figures = lobe_figures(lobe_readings(responses), LOBES, AMPLITUDE, 0.8)
+    assert figures["levels"] == pytest.approx({0.2138: 0.8e-3, 0.2982: 0.4e-3})
+    assert figures["sidelobe_db"] == pytest.approx(60.0)
+
+
+def test_lobe_takes_the_highest_in_both_orders():
+    for low, high in ((0.2138, 0.2982), (0.2982, 0.2138)):
+        responses = {low: 0.2e-3 + 0j, high: 0.8e-3j}
+        figures = lobe_figures(lobe_readings(responses), LOBES, AMPLITUDE, 0.8)
+        assert figures["sidelobe_db"] == pytest.approx(60.0)
+
+
+def test_lobe_scales_with_amplitude_and_gain():
+    responses = {0.2138: 0.8e-3 + 0j, 0.2982: 0.0j}
+    frames = lobe_readings(responses)
+    assert lobe_figures(frames, LOBES, AMPLITUDE, 0.8)["sidelobe_db"] == pytest.approx(60.0)
+    assert lobe_figures(frames, LOBES, 2 * AMPLITUDE, 0.8)["sidelobe_db"] == pytest.approx(66.0206, abs=1e-3)
+    assert lobe_figures(frames, LOBES, AMPLITUDE, 0.4)["sidelobe_db"] == pytest.approx(53.9794, abs=1e-3)
+
+
+def test_lobe_offsets_are_removed_by_the_zero_frame():
+    responses = {0.2138: 0.8e-3 + 0j, 0.2982: 0.1e-3j}
+    for offset in (0.0, 0.3, -0.2):
+        figures = lobe_figures(lobe_readings(responses, offset=offset), LOBES, AMPLITUDE, 0.8)
+        assert figures["sidelobe_db"] == pytest.approx(60.0)
+
+
+def test_bad_lobe_schedules_fail():
+    responses = {0.2138: 0.8e-3 + 0j, 0.2982: 0.1e-3j, 0.3662: 0j}
+    frames = lobe_readings(responses)
+    with pytest.raises(ValueError, match="90 degrees"):
+        schedule = LOBES[:4] + [(("lobe", 0.2982, 80),)]
+        lobe_figures(lobe_readings(responses, schedule), schedule, AMPLITUDE, 0.8)
+    with pytest.raises(ValueError, match="90 degrees"):
+        lobe_figures(frames[:4], LOBES[:4], AMPLITUDE, 0.8)
+    with pytest.raises(ValueError, match="no lobe"):
+        lobe_figures(frames[:1], LOBES[:1], AMPLITUDE, 0.8)
+    with pytest.raises(ValueError, match="between 0 and fs/2"):
+        schedule = LOBES[:1] + [(("lobe", 0.7, 0),), (("lobe", 0.7, 90),)]
+        lobe_figures(frames[:3], schedule, AMPLITUDE, 0.8)
+    with pytest.raises(ValueError, match="lobe phase"):
+        lobe_figures(frames[:3], LOBES[:1] + [(("lobe", 0.2, "x"),), (("lobe", 0.2, 90),)], AMPLITUDE, 0.8)
+    with pytest.raises(ValueError, match="centre gain"):
+        lobe_figures(frames, LOBES, AMPLITUDE, 0.0)
+    with pytest.raises(ValueError, match="no X0"):
+        lobe_figures(frames[:2] + [{"I": 0, "Q": 0, "X2": 0}] + frames[3:], LOBES, AMPLITUDE, 0.8)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from iwaku.charge import WINDOW
-from iwaku.tester import coef_error_pct, coefficients, sidelobe_db, verdict
+from iwaku.tester import coef_error_pct, coefficients, sidelobe_db, tap_error_pct, verdict
 
 ZERO = 0.012
 DESIGN = np.array(WINDOW, dtype=float)
@@ -76,3 +76,29 @@ def test_missing_reading_fails():
         verdict(readings, ZERO)
     with pytest.raises(ValueError, match="zero"):
         coefficients(np.full(13, ZERO), ZERO)
+
+
+def test_end_tap_error_known_answer_in_both_orders():
+    units = DESIGN.copy()
+    units[0], units[12] = 1.06, 0.98
+    coefs = coefficients(read(units), ZERO) * (units.sum() / 240)
+    assert tap_error_pct(coefs, (0, 12)) == pytest.approx(6.0)
+    units[0], units[12] = 0.98, 1.06
+    coefs = coefficients(read(units), ZERO) * (units.sum() / 240)
+    assert tap_error_pct(coefs, (0, 12)) == pytest.approx(6.0)
+    assert tap_error_pct(coefs, (0,)) == pytest.approx(2.0)
+    # a tap of four units read at five is 25 % off its own weight, whatever the normalization
+    units = DESIGN.copy()
+    units[1] = 5
+    assert tap_error_pct(units / 240, (1,)) == pytest.approx(25.0)
+
+
+def test_end_tap_error_bad_input_fails():
+    with pytest.raises(ValueError, match="finite"):
+        tap_error_pct(DESIGN[:12] / 240, (0, 12))
+    with pytest.raises(ValueError, match="finite"):
+        tap_error_pct(np.append(DESIGN[:12], np.nan) / 240, (0, 12))
+    with pytest.raises(ValueError, match="taps"):
+        tap_error_pct(DESIGN / 240, (0, 13))
+    with pytest.raises(ValueError, match="taps"):
+        tap_error_pct(DESIGN / 240, ())
