@@ -31,6 +31,35 @@ XS8BN    VINN GN8  T8BN    VSS sg13_lv_nmos w=2.5u l=0.13u
 XS8BN_R9 VINN GN8  T8BN_R9 VSS sg13_lv_nmos w=3u   l=0.13u
 XS12BN   VINN GN12 T12BN   VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* CROSS-COUPLED OFF FINGERS
+* One beside every sampling finger, same width, from the other side's input with its gate on VSS. A held
+* top plate then couples to VINP and VINN alike, through the finger and its wiring, and the difference holds
+* no trace of the input at the moment the output switch opens.
+XOFF0AP    VINN VSS  T0AP    VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFF4AP    VINN VSS  T4AP    VSS sg13_lv_nmos w=2.5u l=0.13u
+XOFF4AP_R2 VINN VSS  T4AP_R2 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AP_R5 VINN VSS  T4AP_R5 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AP_R6 VINN VSS  T4AP_R6 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AP_R8 VINN VSS  T4AP_R8 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BP_R0 VINN VSS  T8BP_R0 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BP_R3 VINN VSS  T8BP_R3 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BP_R4 VINN VSS  T8BP_R4 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BP    VINN VSS  T8BP    VSS sg13_lv_nmos w=2.5u l=0.13u
+XOFF8BP_R9 VINN VSS  T8BP_R9 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF12BP   VINN VSS  T12BP   VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFF0AN    VINP VSS  T0AN    VSS sg13_lv_nmos w=0.5u l=0.13u
+XOFF4AN    VINP VSS  T4AN    VSS sg13_lv_nmos w=2.5u l=0.13u
+XOFF4AN_R2 VINP VSS  T4AN_R2 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AN_R5 VINP VSS  T4AN_R5 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AN_R6 VINP VSS  T4AN_R6 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF4AN_R8 VINP VSS  T4AN_R8 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BN_R0 VINP VSS  T8BN_R0 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BN_R3 VINP VSS  T8BN_R3 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BN_R4 VINP VSS  T8BN_R4 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF8BN    VINP VSS  T8BN    VSS sg13_lv_nmos w=2.5u l=0.13u
+XOFF8BN_R9 VINP VSS  T8BN_R9 VSS sg13_lv_nmos w=3u   l=0.13u
+XOFF12BN   VINP VSS  T12BN   VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * GATE LOAD DUMMIES
 * Every tap line carries 20 um of gate (40 units), so every tap sees the same VGS and turn-off delay
 XD0P  VINP GP0  VINP VSS sg13_lv_nmos w=19.5u l=0.13u ng=10
@@ -75,7 +104,7 @@ XBP AP P2 BP VSS sg13_lv_nmos w=20u l=0.13u ng=10
 XBN AN P2 BN VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * UNIT GROUPS
-XC0AP    T0AP    VSS cap_cmim w=4.03u l=4.03u m=1
+XC0AP    T0AP    VSS cap_cmim w=3.875u l=3.875u m=1
 XC4AP    T4AP    VSS cap_cmim w=4.03u l=4.03u m=5
 XC4AP_R2 T4AP_R2 VSS cap_cmim w=4.03u l=4.03u m=6
 XC4AP_R5 T4AP_R5 VSS cap_cmim w=4.03u l=4.03u m=6
@@ -86,8 +115,8 @@ XC8BP_R3 T8BP_R3 VSS cap_cmim w=4.03u l=4.03u m=6
 XC8BP_R4 T8BP_R4 VSS cap_cmim w=4.03u l=4.03u m=6
 XC8BP    T8BP    VSS cap_cmim w=4.03u l=4.03u m=5
 XC8BP_R9 T8BP_R9 VSS cap_cmim w=4.03u l=4.03u m=6
-XC12BP   T12BP   VSS cap_cmim w=4.03u l=4.03u m=1
-XC0AN    T0AN    VSS cap_cmim w=4.03u l=4.03u m=1
+XC12BP   T12BP   VSS cap_cmim w=3.875u l=3.875u m=1
+XC0AN    T0AN    VSS cap_cmim w=3.875u l=3.875u m=1
 XC4AN    T4AN    VSS cap_cmim w=4.03u l=4.03u m=5
 XC4AN_R2 T4AN_R2 VSS cap_cmim w=4.03u l=4.03u m=6
 XC4AN_R5 T4AN_R5 VSS cap_cmim w=4.03u l=4.03u m=6
@@ -98,6 +127,6 @@ XC8BN_R3 T8BN_R3 VSS cap_cmim w=4.03u l=4.03u m=6
 XC8BN_R4 T8BN_R4 VSS cap_cmim w=4.03u l=4.03u m=6
 XC8BN    T8BN    VSS cap_cmim w=4.03u l=4.03u m=5
 XC8BN_R9 T8BN_R9 VSS cap_cmim w=4.03u l=4.03u m=6
-XC12BN   T12BN   VSS cap_cmim w=4.03u l=4.03u m=1
+XC12BN   T12BN   VSS cap_cmim w=3.875u l=3.875u m=1
 
 .ends pfb_slice0

@@ -25,6 +25,10 @@ DUMMY_SHIFT = 0.25
 ROWS = {-1: ("0", 1), 0: ("8", 6), 1: ("4", 5), 2: ("4", 6), 3: ("8", 6), 4: ("8", 6), 5: ("4", 6),
         6: ("4", 6), 7: ("8", 5), 8: ("4", 6), 9: ("8", 6), 10: ("12", 1)}
 RING_ROWS = (-2, 11)
+
+# Taps 0 and 12 carry a whole row's stub on one unit, so their MIM is trimmed until the unit with its
+# stub weighs what a unit of taps 4 and 8 weighs with its share of wiring. Set from the extraction.
+TRIM = {"0": 3.875, "12": 3.875}
 COLUMNS = 7  # six array columns and the dummy column
 HALF = {"0": "A", "4": "A", "8": "B", "12": "B"}
 
@@ -34,15 +38,19 @@ HALF = {"0": "A", "4": "A", "8": "B", "12": "B"}
 # gate lines 1.5 um to their shields, because sidewall capacitance dominates at these lengths.
 WIDE = 1.5
 BUS = 2.0
+# VINX is the other side's input, for the off fingers.
 TRACKS = [("CENTRE", 0.6, 0.0), ("VSS", 0.2, 0.3), ("G0_12", 0.3, 0.3), ("VSS", 0.2, 0.3), ("VIN", 0.8, 0.3),
-          ("VSS", 0.2, 0.3), ("G4", 0.2, WIDE), ("VSS", 0.2, WIDE), ("G8", 0.2, WIDE), ("VSS", 0.2, WIDE),
-          ("A", 0.2, BUS), ("VSS", 0.2, BUS), ("B", 0.2, BUS), ("VSS", 0.2, BUS)]
+          ("VSS", 0.2, 0.3), ("VINX", 0.8, 0.3), ("VSS", 0.2, 0.3), ("G4", 0.2, WIDE), ("VSS", 0.2, WIDE),
+          ("G8", 0.2, WIDE), ("VSS", 0.2, WIDE), ("A", 0.2, BUS), ("VSS", 0.2, BUS), ("B", 0.2, BUS),
+          ("VSS", 0.2, BUS)]
 DEVICE_COLUMN = 4.4  # from the first Activ of the switches to the outer VSS track
+OFF_DROP = 3.8  # off finger below its row's centre, between the bus jog and the VINX jog
+VINX_DROP = 4.6
 HOLE = 0.445  # half size of a Metal3 sheet opening around a Metal3 landing pad
 
 
 def track_layout():
-    """Centre x and width of every track of the P half (negative x), VSS tracks as a list."""
+    """Centre x and width of every track of the drawn half (negative x), VSS tracks as a list."""
     centre, vss = {}, []
     edge = 0.3
     centre["CENTRE"] = (0.0, 0.6)
@@ -79,6 +87,15 @@ def plate(column, shifted):
     """x range of one TopMetal1 plate."""
     east = mim_east(column, shifted)
     return snap(east - UNIT + PLATE_INSET), snap(east - PLATE_INSET)
+
+
+def trimmed_plate(tap, east, y0):
+    """TopMetal1 plate of a trimmed unit, as the PCell draws it, with the MIM's spine edge at east."""
+    side = TRIM[tap]
+    device = dv.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    (x0, y_low), (x1, y_high) = dv.shapes(device, "TopMetal1")[0]
+    left, bottom = east - side, y0 + (UNIT - side) / 2
+    return snap(left + x0), snap(bottom + y_low), snap(left + x1), snap(bottom + y_high)
 
 
 class Spine:
@@ -160,7 +177,7 @@ def switch_pair(cell, spine, row, width, tap):
         rect(cell, "Metal2", east + 0.225, y - sign * 0.145, east + 0.515, turn + sign * 0.1)
         spine.jog(track, east + 0.225, turn)
 
-    for sign, track, width_jog, reach in ((1, "VIN", 0.3, 2.6), (-1, HALF[tap], 0.2, 3.6)):
+    for sign, track, width_jog, reach in ((1, "VIN", 0.3, 2.6), (-1, HALF[tap], 0.2, 2.8)):
         column = yc + sign * 0.51
         rect(cell, "Metal1", east - 0.34, column - 0.105, east - 0.05, column + 0.105)
         rect(cell, "Via1", east - 0.29, column - 0.095, east - 0.10, column + 0.095)
@@ -170,6 +187,55 @@ def switch_pair(cell, spine, row, width, tap):
 
     tie(cell, snap(FIRST_ACTIV - 0.8), snap(yc + 1.5), 2.0, "Metal5")
     return {layer: tuple(snap(v) for v in box) for layer, box in openings.items()}
+
+
+def off_finger(cell, spine, row, width, probes):
+    """Off finger from the other side's input onto the row's top plate, gate on VSS.
+
+    It is the sampling finger's copy (same width, strips and end columns), so a held top plate follows
+    both inputs alike and the input coupling cancels in the difference. It sits below the bus jog, and
+    its gate's Metal2 runs on as a VSS shield between that jog and the VINX jog below.
+    """
+    yc = row_centre(row)
+    y = snap(yc - OFF_DROP)
+    device = dv.pcell("nmos", w=f"{width:g}u", l="0.13u", ng=1)
+    east = snap(FIRST_ACTIV + width)
+    cell.add(gdstk.Reference(device, (east, snap(y - 0.405)), rotation=math.pi / 2))
+    top_plate, other_input = snap(y + 0.255), snap(y - 0.255)
+
+    # top plate: Metal1 tail at the array end, Metal2 up to the row's top-plate via
+    via_x = snap(FIRST_ACTIV - 0.3)
+    rect(cell, "Metal1", FIRST_ACTIV - 0.445, top_plate - 0.105, FIRST_ACTIV + 0.05, top_plate + 0.105)
+    rect(cell, "Via1", via_x - 0.095, top_plate - 0.095, via_x + 0.095, top_plate + 0.095)
+    rect(cell, "Metal2", via_x - 0.145, top_plate - 0.145, via_x + 0.145, yc)
+
+    # other input: end column down to its jog, as the sampling finger's VIN goes up
+    rect(cell, "Metal1", east - 0.34, other_input - 0.105, east - 0.05, other_input + 0.105)
+    rect(cell, "Via1", east - 0.29, other_input - 0.095, east - 0.10, other_input + 0.095)
+    turn = snap(yc - VINX_DROP)
+    rect(cell, "Metal2", east - 0.34, other_input + 0.15, east - 0.05, turn - 0.15)
+    spine.jog("VINX", east - 0.34, turn, 0.3)
+
+    # gate contact, its shield above the VINX jog, and a second shield below it
+    rect(cell, "GatPoly", east, y - 0.065, east + 0.52, y + 0.065)
+    rect(cell, "GatPoly", east + 0.22, y - 0.15, east + 0.52, y + 0.15)
+    rect(cell, "Cont", east + 0.29, y - 0.08, east + 0.45, y + 0.08)
+    rect(cell, "Metal1", east + 0.22, y - 0.15, east + 0.52, y + 0.15)
+    rect(cell, "Via1", east + 0.275, y - 0.095, east + 0.465, y + 0.095)
+    shield(cell, spine, east + 0.225, snap(TRACK["A"][0] + 1.0), y, 0.3, probes)
+    shield(cell, spine, east - 0.34, snap(TRACK["VINX"][0] + 0.6), snap(turn - 0.7), 0.2, probes)
+    probes.append(("off finger gate", "GatPoly", snap(east + 0.37), y))
+
+
+def shield(cell, spine, start, end, y, width, probes):
+    """Metal2 VSS line in the spine, tied up to the Metal3 sheet about every micron."""
+    rect(cell, "Metal2", start, y - width / 2, end, y + width / 2)
+    x = snap(start + 0.5)
+    while x < end - 0.3:
+        if not any(hole[0] - 0.2 < x < hole[2] + 0.2 and hole[1] - 0.2 < y < hole[3] + 0.2 for hole in spine.holes):
+            rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        x = snap(x + 1.0)
+    probes.append(("VSS shield", "Metal2", snap(end - 0.2), y))
 
 
 # GATE LOAD DUMMIES AND BRIDGE
@@ -194,7 +260,7 @@ def gate_jog(cell, spine, device, track):
     spine.jog(track, end, y)
 
 
-def bridge(cell, spine):
+def bridge(cell, spine, probes):
     """Half bridge: A on the drains, B on the sources, gates on P2 at the centre track."""
     # under the bus tracks, so that its straps stay short
     device = dv.mos(cell, "nmos", 20, 0.13, 10, snap(TRACK["B"][0] - 0.5), 0.9, gate="top")
@@ -204,10 +270,12 @@ def bridge(cell, spine):
     spine.land("B", 2.575)
     gate_jog(cell, spine, device, "CENTRE")
     tie(cell, snap(FIRST_ACTIV + 0.5), 1.51, 2.0, "Metal3")
+    # the lowest gate-load dummy's VIN strap runs 2.4 um above the B strap
+    shield(cell, spine, snap(TRACK["B"][0] - 1.1), snap(TRACK["A"][0] + 1.0), 4.3, 0.2, probes)
 
 
 # HALF
-def array(cell):
+def array(cell, probes):
     """Units, dummies and TopMetal1 of one side; returns unit centres by tap and the strip rectangles."""
     centres, strips = {}, {}
     unit = dv.pcell("cmim", w="4.03u", l="4.03u")
@@ -219,9 +287,15 @@ def array(cell):
         for column in range(COLUMNS):
             shifted = column >= count and (tap is not None or column == COLUMNS - 1)
             east = mim_east(column, shifted)
-            dv.place(cell, unit, east - UNIT, y0)
+            if tap in TRIM and column == 0:
+                side = TRIM[tap]
+                dv.place(cell, dv.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), east - side, y0 + (UNIT - side) / 2)
+            else:
+                dv.place(cell, unit, east - UNIT, y0)
             if column < count:
                 centres.setdefault(tap, []).append((column, row, east - UNIT / 2, y0 + UNIT / 2))
+            else:
+                probes.append(("dummy top plate", "TopMetal1", snap(east - UNIT / 2), snap(y0 + UNIT / 2)))
 
         bottom, top = y_plate(row)
         if tap is not None:
@@ -229,6 +303,8 @@ def array(cell):
             pieces = []
             for column in range(count):
                 west, east = plate(column, False)
+                if tap in TRIM:
+                    west = trimmed_plate(tap, mim_east(column, False), y0)[0]
                 pieces.append(rect(cell, "TopMetal1", west, bottom, east + BRIDGE, top))
             start = plate(0, False)[1] + BRIDGE
             fixed = rect(cell, "TopMetal1", start, bottom, FIRST_ACTIV + 0.33, top)
@@ -246,9 +322,12 @@ def array(cell):
     low, high = y_plate(RING_ROWS[0])[0], y_plate(RING_ROWS[1])[1]
     rect(cell, "TopMetal1", west, low, east, high)
     rect(cell, "TopMetal1", SPINE_BAR - TM1_LINE, low, SPINE_BAR, high)
+    probes.append(("dummy column", "TopMetal1", snap((west + east) / 2), snap((low + high) / 2)))
+    probes.append(("TopMetal1 spine bar", "TopMetal1", snap(SPINE_BAR - TM1_LINE / 2), snap((low + high) / 2)))
     for row in range(RING_ROWS[0], RING_ROWS[1]):
         y = snap(mim_bottom(row) + LINE_OFFSET)
         rect(cell, "TopMetal1", west, y, SPINE_BAR, y + TM1_LINE)
+        probes.append(("TopMetal1 VSS line", "TopMetal1", snap(west + 1.0), snap(y + TM1_LINE / 2)))
         middle = y + TM1_LINE / 2
         spots = [mim_east(column, column == COLUMNS - 1) - UNIT / 2 for column in range(COLUMNS)]
         spots.append(FIRST_ACTIV - 0.3)
@@ -260,9 +339,13 @@ def array(cell):
 def half():
     cell = gdstk.Cell("pfb_slice0_side")
     spine = Spine(cell)
-    centres, strips = array(cell)
+    probes = []
+    centres, strips = array(cell, probes)
 
-    holes = [switch_pair(cell, spine, row, 0.5 * count, tap) for row, (tap, count) in ROWS.items()]
+    holes = []
+    for row, (tap, count) in ROWS.items():
+        holes.append(switch_pair(cell, spine, row, 0.5 * count, tap))
+        off_finger(cell, spine, row, 0.5 * count, probes)
 
     # gate-load dummies in the ring rows: 0 and 8 below, 12 and 4 above
     for row, pairs in ((RING_ROWS[0], (("8", 5.5, 2), ("0", 19.5, 10))), (RING_ROWS[1], (("4", 5.5, 2), ("12", 19.5, 10)))):
@@ -273,7 +356,7 @@ def half():
             top = gate_load(cell, spine, w, ng, FIRST_ACTIV, y, track)
             y = snap(top + 0.5)
 
-    bridge(cell, spine)
+    bridge(cell, spine, probes)
 
     # VSS sheets: Metal5 over the array and the switches, Metal3 under the switches and tracks
     sheet_west = snap(plate(COLUMNS - 1, True)[0] - PLATE_INSET - BOTTOM_MARGIN)
@@ -291,7 +374,8 @@ def half():
     x_vss = [x for x, _ in VSS_TRACKS]
     for x, width in VSS_TRACKS:
         rect(cell, "Metal5", x - width / 2, 0, x + width / 2, TOP)
-    ends = {"CENTRE": None, "G0_12": None, "G4": "top", "G8": "bottom", "VIN": "both", "A": "bottom", "B": "bottom"}
+    ends = {"CENTRE": None, "G0_12": None, "G4": "top", "G8": "bottom", "VIN": "both", "VINX": "both", "A": "bottom",
+            "B": "bottom"}
     for track, where in ends.items():
         x, width = TRACK[track]
         ys = sorted(spine.reach[track])
@@ -318,7 +402,11 @@ def half():
                 rect(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 rect(cell, "Metal4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
                 rect(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    return cell, centres, strips
+
+    probes.append(("Metal5 sheet", "Metal5", snap(sheet_west + 0.3), snap(mim_bottom(RING_ROWS[0]) - 0.3)))
+    probes.append(("Metal3 sheet", "Metal3", -0.6, snap(TOP - 0.3)))
+    probes.extend(("VSS track", "Metal5", x, 0.1) for x in x_vss)
+    return cell, centres, strips, probes
 
 
 def report(centres, strips):
@@ -336,11 +424,31 @@ def report(centres, strips):
 
 
 def draw():
-    side, centres, strips = half()
+    """The slice, and the points that must be on the labelled VSS net in metal."""
+    side, centres, strips, side_probes = half()
     report(centres, strips)
     top = gdstk.Cell("pfb_slice0")
     top.add(gdstk.Reference(side, (0, 0)))
     top.add(gdstk.Reference(side, (0, 0), rotation=math.pi, x_reflection=True))
+    probes = [(what, layer, sign * x, y) for what, layer, x, y in side_probes for sign in (1, -1)]
+
+    # VSS BRIDGES
+    # Short Metal3 joins of the two halves' sheets across the centre, clear of the P1 landings
+    for row in ROWS:
+        y = snap(row_centre(row) + 3.0)
+        rect(top, "Metal3", -0.6, y, 0.6, y + 1.0)
+        probes.append(("VSS bridge", "Metal3", 0.0, snap(y + 0.5)))
+
+    # INPUT JOINS
+    # The drawn half is N, so its VINX track carries VINP and the mirrored one's VINN. They join their
+    # own side's VIN beyond the other tracks' ends, VINP above and VINN below.
+    x_own, width = TRACK["VIN"]
+    x_other = TRACK["VINX"][0]
+    for first, second, low, high in ((-x_own, x_other, TOP, TOP + 1.1), (x_own, -x_other, -1.1, 0)):
+        for x in (first, second):
+            rect(top, "Metal5", x - width / 2, low, x + width / 2, high)
+        bar = (snap(high - 0.8), high) if low == TOP else (low, snap(low + 0.8))
+        rect(top, "Metal5", min(first, second) - width / 2, bar[0], max(first, second) + width / 2, bar[1])
 
     # PORT LABELS
     names = {"VIN": "VIN{}", "A": "A{}", "B": "B{}"}
@@ -354,4 +462,4 @@ def draw():
     dv.label(top, "P1", 0, TOP - 0.2, "Metal5")
     dv.label(top, "P2", 0, 0.2, "Metal5")
     dv.label(top, "VSS", SPINE_BAR - TM1_LINE / 2, TOP / 2, "TopMetal1")
-    return top
+    return top, probes
