@@ -70,6 +70,11 @@ ARRAY_EDGE = snap(FIRST_ACTIV - 0.91)  # Metal5 edge of the array on the spine s
 SPINE_BAR = snap(OUTER + 0.99)  # east edge of the VSS TopMetal1 bar, short of the outer bus
 TOP = snap(ROW_BASE + (RING_ROWS[1] - RING_ROWS[0]) * ROW_PITCH + 6.365)
 
+# P1 runs on Metal4 beside the switch column, between the Metal3 and Metal5 VSS sheets, and joins the
+# centre track at the top. Jogs across the whole spine had made it 125 fF.
+P1_X = snap(OUTER - 0.6)
+P1_JOIN = snap(TOP - 0.8)
+
 
 def mim_bottom(row):
     return snap(ROW_BASE + (row - RING_ROWS[0]) * ROW_PITCH)
@@ -106,6 +111,17 @@ class Spine:
         self.holes = []
         self.reach = {}
 
+    def p1(self, x0, y):
+        """Short jog onto the P1 track, which is Metal4 under the Metal5 sheet, so no Via4."""
+        x = P1_X
+        rect(self.cell, "Metal2", x0, y - 0.145, x + 0.195, y + 0.145)
+        rect(self.cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(self.cell, "Metal3", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        rect(self.cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(self.cell, "Metal4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        self.holes.append((x - HOLE, y - HOLE, x + HOLE, y + HOLE))
+        self.reach.setdefault("P1", []).append(y)
+
     def land(self, track, y):
         x = TRACK[track][0]
         rect(self.cell, "Metal2", x - 0.195, y - 0.145, x + 0.195, y + 0.145)
@@ -118,6 +134,9 @@ class Spine:
         self.reach.setdefault(track, []).append(y)
 
     def jog(self, track, x0, y, width=0.2):
+        if track == "P1":
+            self.p1(x0, y)
+            return
         x = TRACK[track][0]
         rect(self.cell, "Metal2", x0, y - width / 2, x, y + width / 2)
         self.land(track, y)
@@ -166,7 +185,7 @@ def switch_pair(cell, spine, row, width, tap):
 
     # Gates at the spine end, VIN above and the half bus below. The jogs fan out, because parallel
     # Metal2 runs at minimum space coupled the gate lines to P1 and VIN and the buses to P1.
-    for sign, track, reach in ((1, f"G{tap}" if tap in ("4", "8") else "G0_12", 1.2), (-1, "CENTRE", 0.6)):
+    for sign, track, reach in ((1, f"G{tap}" if tap in ("4", "8") else "G0_12", 1.2), (-1, "P1", 0.6)):
         y = snap(yc + sign * 0.255)
         rect(cell, "GatPoly", east, y - 0.065, east + 0.52, y + 0.065)
         rect(cell, "GatPoly", east + 0.22, y - 0.15, east + 0.52, y + 0.15)
@@ -370,6 +389,15 @@ def half():
         for polygon in gdstk.boolean(sheet, openings, "not", layer=dv.LAYERS[layer][0], datatype=0):
             cell.add(polygon)
 
+    # P1 track and its join to the centre track
+    low = snap(min(spine.reach["P1"]) - 0.195)
+    rect(cell, "Metal4", P1_X - 0.15, low, P1_X + 0.15, P1_JOIN + 0.15)
+    rect(cell, "Metal4", P1_X - 0.15, P1_JOIN - 0.15, 0.195, P1_JOIN + 0.15)
+    rect(cell, "Metal4", -0.195, P1_JOIN - 0.195, 0.195, P1_JOIN + 0.195)
+    rect(cell, "Via4", -0.095, P1_JOIN - 0.095, 0.095, P1_JOIN + 0.095)
+    spine.reach["CENTRE"].append(P1_JOIN)
+    keep_out = (P1_X, snap(P1_JOIN - 0.6), 0.0, snap(P1_JOIN + 0.6))
+
     # Metal5 tracks
     x_vss = [x for x, _ in VSS_TRACKS]
     for x, width in VSS_TRACKS:
@@ -397,7 +425,8 @@ def half():
             y = snap(0.6 + index * step)
             if y > TOP - 0.6:
                 break
-            clear = all(not (hole[0] - 0.4 < x < hole[2] + 0.4 and hole[1] - 0.4 < y < hole[3] + 0.4) for hole in spine.holes)
+            clear = all(not (hole[0] - 0.4 < x < hole[2] + 0.4 and hole[1] - 0.4 < y < hole[3] + 0.4)
+                        for hole in spine.holes + [keep_out])
             if clear and x < -0.5:
                 rect(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 rect(cell, "Metal4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
