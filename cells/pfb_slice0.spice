@@ -32,9 +32,8 @@ XS8BN_R9 VINN GN8  T8BN_R9 VSS sg13_lv_nmos w=3u   l=0.13u
 XS12BN   VINN GN12 T12BN   VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * CROSS-COUPLED OFF FINGERS
-* One beside every sampling finger, same width, from the other side's input with its gate on VSS. A held
-* top plate then couples to VINP and VINN alike, through the finger and its wiring, and the difference holds
-* no trace of the input at the moment the output switch opens.
+* The sampling finger's width, from the other side's input with the gate on VSS: a held top plate then
+* couples to VINP and VINN alike, and the input it would follow through its off switch cancels
 XOFF0AP    VINN VSS  T0AP    VSS sg13_lv_nmos w=0.5u l=0.13u
 XOFF4AP    VINN VSS  T4AP    VSS sg13_lv_nmos w=2.5u l=0.13u
 XOFF4AP_R2 VINN VSS  T4AP_R2 VSS sg13_lv_nmos w=3u   l=0.13u
@@ -104,6 +103,8 @@ XBP AP P2 BP VSS sg13_lv_nmos w=20u l=0.13u ng=10
 XBN AN P2 BN VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * UNIT GROUPS
+* Taps 0 and 12 are trimmed to 3.875 um, so that the unit with its row's stub weighs what a unit of taps 4 and 8
+* weighs with its share of wiring
 XC0AP    T0AP    VSS cap_cmim w=3.875u l=3.875u m=1
 XC4AP    T4AP    VSS cap_cmim w=4.03u l=4.03u m=5
 XC4AP_R2 T4AP_R2 VSS cap_cmim w=4.03u l=4.03u m=6
