@@ -450,6 +450,8 @@ def report(centres, strips):
         runs.setdefault(tap, []).append(fixed[2] - fixed[0])
     for tap, lengths in runs.items():
         print(f"tap {tap}: {len(lengths)} rows, fixed TopMetal1 run {lengths[0]:.3f} um a row, {sum(lengths):.3f} um in all")
+    for tap, side in TRIM.items():
+        print(f"tap {tap}: MIM trimmed to {side:g} um square")
 
 
 def draw():
@@ -462,7 +464,7 @@ def draw():
     probes = [(what, layer, sign * x, y) for what, layer, x, y in side_probes for sign in (1, -1)]
 
     # VSS BRIDGES
-    # Short Metal3 joins of the two halves' sheets across the centre, clear of the P1 landings
+    # Short Metal3 joins of the two halves' sheets across the centre, clear of the centre track's landings
     for row in ROWS:
         y = snap(row_centre(row) + 3.0)
         rect(top, "Metal3", -0.6, y, 0.6, y + 1.0)
