@@ -15,7 +15,7 @@ CUTS = {"Via1": ((19, 0), "Metal1", "Metal2"), "Via2": ((29, 0), "Metal2", "Meta
         "TopVia1": ((125, 0), "Metal5", "TopMetal1"), "Vmim": ((129, 0), "MIM", "TopMetal1"),
         "TopVia2": ((133, 0), "TopMetal1", "TopMetal2")}
 PIN_TEXT = 25
-FRONT = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0)}
+FRONT = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
 # ROW WEIGHTS
 # cap_cmim at the typical corner: 1.5 fF/um2 of area and 0.04 fF/um of edge, 25.006 fF for 4.03 um
@@ -115,7 +115,9 @@ def vss_problems(path, cell=None, net="VSS", probes=(), taps=True, bottom_plates
         return probe is None or probe.cluster_id != target
 
     if taps:
-        for shape in (nets.front["Activ"] & nets.front["pSD"]).merged().each():
+        # a p+ diffusion outside every n-well; inside one it is a PMOS source or drain
+        ptaps = (nets.front["Activ"] & nets.front["pSD"]) - nets.front["NWell"]
+        for shape in ptaps.merged().each():
             reached = nets.contacted(db.Region(shape))
             if not reached:
                 found.append(f"ptap at {_where(shape.bbox(), dbu)} has no contact")

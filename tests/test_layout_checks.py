@@ -25,7 +25,7 @@ for text, layer, x, y in spec["labels"]:
 library.write_gds(sys.argv[2])
 """
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, MIM, METAL5 = 1, 5, 6, 8, 10, 14, 19, 36, 67
+ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, NWELL, VIA1, MIM, METAL5 = 1, 5, 6, 8, 10, 14, 31, 19, 36, 67
 
 
 def ptap(x, y):
@@ -74,6 +74,12 @@ def test_pieces_joined_in_metal_pass(tmp_path, join):
                  [VIA1, 0, 5.405, 0.205, 5.595, 0.395]]
     code, output = check("vss", layout(tmp_path, ptap(0, 0) + ptap(5, 0) + joint))
     assert (code, output.strip().splitlines()[-1]) == (0, f"checks: VSS net of {tmp_path / 'tiny.gds'}: pass")
+
+
+def test_pmos_diffusion_is_no_ptap(tmp_path):
+    pmos = ptap(5, 0)[:3] + [[METAL1, 0, 5.3, 0.1, 5.7, 0.5], [NWELL, 0, 4.5, -0.5, 6.5, 1.1]]
+    code, output = check("vss", layout(tmp_path, ptap(0, 0) + pmos))
+    assert code == 0, output
 
 
 def test_bottom_plate_and_probes_must_be_on_the_net(tmp_path):
