@@ -36,4 +36,4 @@ The extraction of the new drawing, read the same way:
 
 What the inputs still leave on a side is 0.015 fF from the rows, most of it on the 6-unit row next to tap 0, and 0.001 fF from the buses. The price is input load: each input line now carries 237 fF of wiring in the slice against 116 fF, because it runs in both halves and between VSS shields.
 
-The sampler bench on the new extraction (`signoff sim signoff/iwaku_sampler.toml sampler --corner tt`, five mismatch seeds) gave an SFDR of 84.37 to 87.43 dB against the 62 dB row, and a tracking residue of 0.00006 to 0.00012 %, so the off fingers' junctions cost the sampling path nothing measurable.
+The sampler bench on the new extraction (`signoff sim signoff/iwaku_sampler.toml sampler --corner tt`, five mismatch seeds) gave an SFDR of 84.37 to 87.43 dB against the 62 dB row (84.2 dB before the off fingers, doc/notes/slice0_row_nodes.md) and a tracking residue of 0.00006 to 0.00012 %.
