@@ -34,10 +34,10 @@ $(BUILD)/pfb_sequencer_cosim.vvp: $(RTL) benches/pfb_sequencer_cosim.sv
 # LAYOUT
 layout: $(LAYOUTS) build/extracted/pfb_bootstrap.merged.spice
 
-build/gds/pfb_bootstrap.gds: layout/draw.py layout/devices.py layout/bootstrap.py
+build/gds/pfb_bootstrap.gds: layout/draw.py layout/devices.py layout/checks.py layout/bootstrap.py
 	$(PYTHON_EXE) layout/draw.py pfb_bootstrap $@
 
-build/gds/pfb_slice0.gds: layout/draw.py layout/devices.py layout/slice0.py
+build/gds/pfb_slice0.gds: layout/draw.py layout/devices.py layout/checks.py layout/slice0.py
 	$(PYTHON_EXE) layout/draw.py pfb_slice0 $@
 
 # The whole-circuit decks carry 26 bootstrap generators, so they take the extracted one with its fingers

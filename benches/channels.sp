@@ -4,7 +4,7 @@
 
 .param fs=200e6 amp=0.2 vcm=0.4
 * the two lobes beyond the first null that the model gives highest for channel 0, in fs
-.param lobea=0.2138 lobeb=0.2982
+.param lobea=0.2138 lobeb=0.4385
 .func edge(x) {min(max(x/1n, 0), 1)}
 .func frame(t0) {edge(time-t0+0.5n) - edge(time-t0-79.5n)}
 

@@ -17,7 +17,7 @@ FS = 200e6
 AMPLITUDE = 0.2
 FRAME0 = 11e-9
 FRAME = 80e-9
-LOBES = (0.2138, 0.2982)
+LOBES = (0.2138, 0.4385)
 # Frame 0, the first after start-up, carries no input and is read for the start-up offset alone.
 SCHEDULE = [None, (), (("dc",), ("fs2",)), (("fs4", 0),), (("fs4", 90),),
             (("lobe", LOBES[0], 0),), (("lobe", LOBES[0], 90),), (("lobe", LOBES[1], 0),), (("lobe", LOBES[1], 90),)]

@@ -168,7 +168,7 @@ Review cases
      - Severity
      - Fix
      - Test or run
-   * - 15
+   * - C1
      - The channels bench had one fs/4 phase. With the tone peak on the even taps, Q = 0
        for any fs/4 tone, so a dead, missing or sign-swapped Q output passed every row.
      - serious
@@ -177,21 +177,21 @@ Review cases
        swapped or inverted I or Q gives a low or negative gain.
      - channels bench (gain_1i_db, gain_1q_db, ch1_gain_db); tests/test_channels.py
        checks dead, swapped and inverted outputs.
-   * - 16
+   * - C2
      - Isolation was taken from each tone less its inverse, which cancels every
        even-order product, and the second harmonic of an fs/4 tone lands on DC and fs/2.
      - moderate
      - Each tone frame is taken against one zero-input frame, and the worst leak over
        tone phase is the root sum of squares of the two quadrature tones' leaks.
      - channels bench (row isolation); tests/test_channels.py.
-   * - 17
+   * - C3
      - Blocks were shown only at the four locked corners; the ranges also allow slow
        devices at the high supply, fast devices at the low supply and hot, passives
        against transistors, and sf and fs.
      - moderate
      - The block benches and the project's own rows run at those crossings too.
      - signoff/iwaku_crossed.toml (`make crossed`), table in doc/crossed_corners.md.
-   * - 18
+   * - C4
      - The test-mode window leaned (early taps high, late taps low, predicted side-lobe
        49.9 to 52.6 dB). Each reading held about -3.9 % of the one before it, because
        the test buffer's follower pumped its gate-source charge onto the floating output
@@ -202,7 +202,7 @@ Review cases
        (doc/notes/testbuf_kickback.md).
      - testmode bench (rows coefficients, window_prediction); testmux bench for the new
        stage's oxide stress.
-   * - 19
+   * - C5
      - The window leaned by branch at every corner (branch 0 about -0.16 unit, branch 3
        +0.15). The schematic slices lumped the whole top-plate wire estimate to ground,
        while branch 0's extraction puts part of it to the input line and the half bus,
@@ -276,3 +276,148 @@ the kit's cmim geometry, its DRC deck and Magic's extraction values, and no simu
      - Row order chosen for equal coordinate sums.
      - layout script prints the coordinate sums; both groups have column sum 70 and row
        sum 131.
+
+Third review: the built design
+------------------------------
+
+Once the whole specification stood, with pfb_bootstrap and pfb_slice0 drawn and the rest
+schematic, the built design was read against the specification and the plan: the cells,
+the benches, the extraction and the GDS, with small runs of their own. The row numbers
+follow the plan's review. Rows whose fix is not built yet are open items in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The kicked P1 line drooped over its 15 ns hold: the pull-up's gate sat at VDD
+       while the line sat a kick above it, so its channel conducted (37.8 uA at ss,
+       125 C). At VCM 0.43 V P1 left 0.1315 V of overdrive at ss_hot. The overdrive
+       rows ran at VCM 0.40 V only.
+     - serious
+     - The pull-up keeps its well on VDD and its gate follows the line while the line is
+       kicked (pfb_boostdrv). FIXLATER15
+     - boost and rocheck benches at VCM 0.40 and 0.43 V at ss_hot and ss_cold (rows
+       overdrive, overdrive_vcm_high, small_lines_overdrive,
+       small_lines_overdrive_vcm_high), with the current out of P1 over its hold and the
+       VDD current with every line low at ff_hot printed; stress bench at ff_hot with VCM
+       at 0.43 V (row thin_oxide).
+   * - 16
+     - The noise bench read each opening across two single row nodes, and the charge
+       model added an opening's noise with the same sign on both sides.
+     - serious
+     - Not built yet: each opening read between the capacitance-weighted averages of
+       its two sides, +q on one and -q on the other.
+     - open (signoff/pending, review_16_noise_nodes).
+   * - 17
+     - A held top plate kept following its own input through its off sampling switch
+       and the wiring beside it (3.14 fF a side on branch 0, 1.0 and 0.7 fF from the
+       half buses), a 14th tap at the opening of O that X0 adds up.
+     - serious
+     - A cross-coupled off finger from the other input beside every sampling switch, in
+       pfb_slice0 (drawn) and in the schematic slices, and VSS between the bus jogs and
+       the VIN jogs. FIXLATER17
+     - window bench prints the coupling left on every held node from the simulated
+       netlists (row input_coupling, 0.1 unit over the four branches); channels bench
+       (row sidelobe_transistors). The model's term for what is left is open with
+       row 21.
+   * - 18
+     - Taps 0 and 12 carried 3.44 fF of fixed parasitic on 25 fF against 1.87 fF for a
+       unit of taps 4 and 8, 5.8 % too much weight.
+     - moderate
+     - FIXLATER18
+     - testmode bench (row end_taps, taps 0 and 12 within 1 % of one unit); extracted
+       wiring a node over its units (doc/floorplan.md).
+   * - 19
+     - The P half of pfb_slice0 reached VSS only through the substrate, which LVS merges.
+     - serious
+     - Both halves' VSS meet in metal inside the cell. FIXLATER19
+     - the layout script's own check that every VSS shape is one metal net, which fails
+       the build; its tests in tests/.
+   * - 20
+     - The schematic slices of branches 1 to 3 carried no P1 wire while branch 0's P1
+       route extracts to 125.5 fF, so P1's kick share was 0.66 of VCM, not 0.75.
+     - moderate
+     - The schematic slices carry branch 0's extracted P1, P2 and gate-line wiring, and
+       each boost capacitor is sized to its line on the three-times rule with the
+       switches' on-state gate capacitance and every junction. FIXLATER20
+     - boost and rocheck benches on those lines (rows as for row 15).
+   * - 21
+     - The window bench, which makes the locked side-lobe rows, left every switch term
+       at zero and every held share at one.
+     - serious
+     - Not built yet: the window bench runs the whole model, with the coupling of row 17.
+     - open (signoff/pending, review_21_window_model).
+   * - 22
+     - No bench measured the window beyond its first null on the transistors.
+     - serious
+     - The channels bench reads channel 0 at the two lobes that the model gives highest,
+       each at two phases 90 degrees apart, against a zero-input frame in steady state.
+       Holding the model to it is not built yet.
+     - channels bench (row sidelobe_transistors, at least 55 dB at every corner); the
+       model against it is open (signoff/pending, review_22_model_against_transistors).
+   * - 23
+     - The model's whole-circuit frame is an fs/4 tone with Q near zero, so a fault on
+       the Q pair moves nothing.
+     - moderate
+     - Not built yet: the tone sits at 45 degrees.
+     - open (signoff/pending, review_23_model_frame_phase).
+   * - 24
+     - No whole-circuit figure was shown converged at a tighter tolerance.
+     - moderate
+     - Not built yet: convergence runs of the channels, testmode and model benches.
+     - open (signoff/pending, review_24_convergence).
+   * - 25
+     - Nine post scripts computed the figures of 28 rows with functions of their own and
+       no test.
+     - serious
+     - Not built yet for those scripts. The measurements added with rows 17, 18 and 22
+       live in the package with known-answer tests (tests/test_channels.py,
+       tests/test_tester.py, tests/test_model.py).
+     - open (signoff/pending, review_25_measurement_tests).
+   * - 26
+     - No test holds a part whose taps are all within 3 % and whose side-lobe is ruined.
+     - moderate
+     - Not built yet.
+     - open (signoff/pending, review_26_tester_sidelobe_case).
+   * - 27
+     - CI took 79 minutes and 525 CPU minutes on 8 cores.
+     - serious
+     - Not built yet: the levers of the plan's Simulation cost section.
+     - open (signoff/pending, ci_budget).
+   * - 28
+     - The crossed-corner configuration sits in signoff/ although CI does not run it,
+       and its results predate the current wire estimates.
+     - moderate
+     - Not built yet: it moves out of signoff/ and is rerun on the tree it describes.
+     - open (signoff/pending, review_28_crossed_configuration).
+   * - 29
+     - Isolation subtracted the first frame after power-up, whose 0.23 to 0.28 mV came
+       from frame 1's stimulus ramping up during frame 0's opening of O.
+     - minor
+     - Each tone is taken against a zero-input frame in steady state, and every stimulus
+       edge falls in phi2 of cycle 15, clear of O, of R's release and of every tracking
+       window.
+     - channels bench (rows isolation, first_frame); its post checks the stimulus at
+       every tap's sampling and at the opening of O.
+   * - 30
+     - The thick-oxide rows allowed 3.635 V while the plan holds thick oxide to VDDH
+       (3.63 V at ff_hot); 3.6344 V was measured.
+     - moderate
+     - The rows hold VDDH. FIXLATER30
+     - stress bench (row thick_oxide) and testmux bench (row testmux_thick_oxide) at
+       ff_hot.
+   * - 31
+     - The output switches' junctions sat on halves 0A, 0B, 1B and 2A only, which
+       weighted the branches unequally (ideal 59.65 dB down to 56.7 dB).
+     - moderate
+     - Dummy output junctions on halves 1A, 2B, 3A and 3B, and stages 1 and 2 put one
+       drain and one source on every half, since an even finger count gives the drain
+       less junction (pfb_fft).
+     - testmode bench (rows coefficients, window_prediction); window bench.
