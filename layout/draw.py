@@ -24,17 +24,22 @@ def main():
     library.add(top, *top.dependencies(True))
     out.parent.mkdir(parents=True, exist_ok=True)
 
-    # A cell that names its VSS points is written only once VSS is one metal net
+    # A cell is written only once VSS is one metal net. The slice names its VSS points and has every MIM
+    # bottom plate on VSS; the bootstrap's boot capacitor is floating, so only its ptaps are held to it.
     draft = out.with_name(out.name + ".draft")
     library.write_gds(draft)
     if probes is not None:
         found = checks.vss_problems(draft, name, probes=probes)
-        if found:
-            for line in found:
-                print(f"{name}: {line}", file=sys.stderr)
-            draft.unlink()
-            sys.exit(f"{name}: VSS is not one metal net ({len(found)} problems), {out} not written")
-        print(f"{name}: VSS is one metal net ({len(probes)} named points, every ptap and MIM bottom plate)")
+        what = f"{len(probes)} named points, every ptap and MIM bottom plate"
+    else:
+        found = checks.vss_problems(draft, name, bottom_plates=False)
+        what = "every ptap"
+    if found:
+        for line in found:
+            print(f"{name}: {line}", file=sys.stderr)
+        draft.unlink()
+        sys.exit(f"{name}: VSS is not one metal net ({len(found)} problems), {out} not written")
+    print(f"{name}: VSS is one metal net ({what})")
     os.replace(draft, out)
     print(f"{out}: {name}, {len(top.dependencies(True))} device cells")
 
