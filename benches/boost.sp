@@ -32,13 +32,26 @@ VEN2 en2s 0 PWL(0 0 14.05n 0 14.15n {vdd} 19.05n {vdd} 19.15n 0)
 REN2 en2s en2 50
 
 * DRIVERS
-* Boost capacitors and line wire estimates as in pfb_top
-XDP1 en1 vdd p1l p1k vcm vdd 0 pfb_boostdrv
-XCBP1 p1l p1k cap_cmim w=29.5u l=29.5u
-CWP1L p1l 0 60f
-XDP2 en2 vdd p2l p2k vcm vdd 0 pfb_boostdrv
-XCBP2 p2l p2k cap_cmim w=25.0u l=25.0u
-CWP2L p2l 0 40f
+* The drivers have a supply probe of their own, and each line reaches its driver, its switch gates and its
+* wire through a probe of its own, so that the post script can split its charge
+VIDLE vdd vddl 0
+XDP1 en1 vdd p1d p1k vcm vddl 0 pfb_boostdrv
+VP1D p1l p1d 0
+XDP2 en2 vdd p2d p2k vcm vddl 0 pfb_boostdrv
+VP2D p2l p2d 0
+
+* BOOST CAPACITORS
+* as in pfb_top
+XCBP1 p1l p1k cap_cmim w=47.4u l=47.4u
+XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
+
+* WIRE
+* The four slices' own routes (125.5 fF of P1 and 9.7 fF of P2 each, from branch 0's extraction) and
+* pfb_top's routes to the drivers (90 fF each)
+VP1W p1l p1w 0
+CWP1L p1w 0 592f
+VP2W p2l p2w 0
+CWP2L p2w 0 129f
 
 * SWITCH CHANNELS
 * One source a line, so that one line's edges do not reach the other through a shared channel node
@@ -49,37 +62,40 @@ RSIG2 sig0 sig2 50
 * P1 LOAD
 * Sharing switches of pfb_slice0, pfb_slice13 (twice) and pfb_slice2, both sides, one instance a finger
 * geometry (240 um in all)
-XP1A sig1 p1l sig1 0 sg13_lv_nmos w=0.5u l=0.13u m=4
-XP1B sig1 p1l sig1 0 sg13_lv_nmos w=14.5u l=0.13u ng=8 m=4
-XP1C sig1 p1l sig1 0 sg13_lv_nmos w=2u l=0.13u m=4
-XP1D sig1 p1l sig1 0 sg13_lv_nmos w=13u l=0.13u ng=7 m=4
-XP1E sig1 p1l sig1 0 sg13_lv_nmos w=5.5u l=0.13u ng=3 m=4
-XP1F sig1 p1l sig1 0 sg13_lv_nmos w=9.5u l=0.13u ng=5 m=4
-XP1G sig1 p1l sig1 0 sg13_lv_nmos w=5u l=0.13u ng=3 m=4
-XP1H sig1 p1l sig1 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=4
+VP1G p1l p1g 0
+XP1A sig1 p1g sig1 0 sg13_lv_nmos w=0.5u l=0.13u m=4
+XP1B sig1 p1g sig1 0 sg13_lv_nmos w=14.5u l=0.13u ng=8 m=4
+XP1C sig1 p1g sig1 0 sg13_lv_nmos w=2u l=0.13u m=4
+XP1D sig1 p1g sig1 0 sg13_lv_nmos w=13u l=0.13u ng=7 m=4
+XP1E sig1 p1g sig1 0 sg13_lv_nmos w=5.5u l=0.13u ng=3 m=4
+XP1F sig1 p1g sig1 0 sg13_lv_nmos w=9.5u l=0.13u ng=5 m=4
+XP1G sig1 p1g sig1 0 sg13_lv_nmos w=5u l=0.13u ng=3 m=4
+XP1H sig1 p1g sig1 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=4
 
 * P2 LOAD
 * Half bridges of the four slices, both sides (160 um)
-XP2A sig2 p2l sig2 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=8
+VP2G p2l p2g 0
+XP2A sig2 p2g sig2 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=8
 
 .option method=gear
 
 * SAVED NODES
-* The threshold is the model's own vth at VS = 0.6 V and VB = 0, which does not move with the gate.
+* The threshold is the model's own vth at the channel's level and VB = 0, which does not move with the gate.
 * XP1A has the narrowest finger on P1, and so the highest threshold there.
 .save v(phi1) v(phi2) v(en1) v(en2) v(vdd) v(vcm) v(sig1) v(sig2)
-+ v(p1l) v(p1k) v(p2l) v(p2k)
++ v(p1l) v(p1k) v(p2l) v(p2k) v(p1d) v(p2d) v(p1g) v(p2g) v(vddl)
++ i(vidle) i(vp1d) i(vp1g) i(vp1w) i(vp2d) i(vp2g) i(vp2w)
 + @n.xp1a.nsg13_lv_nmos[vth] @n.xp2a.nsg13_lv_nmos[vth]
 + v(xdp1.onb) v(xdp1.nx) v(xdp1.on) v(xdp1.dl1) v(xdp1.dl2) v(xdp1.dlb) v(xdp1.dl) v(xdp1.pub) v(xdp1.px)
-+ v(xdp1.pdb) v(xdp1.pud) v(xdp1.kgb) v(xdp1.kx) v(xdp1.ky) v(xdp1.kg)
++ v(xdp1.pdb) v(xdp1.pud) v(xdp1.kgb) v(xdp1.kx) v(xdp1.ky) v(xdp1.kg) v(xdp1.pg) v(xdp1.ldn) v(xdp1.ldx) v(xdp1.kz)
 + v(xdp2.onb) v(xdp2.nx) v(xdp2.on) v(xdp2.dl1) v(xdp2.dl2) v(xdp2.dlb) v(xdp2.dl) v(xdp2.pub) v(xdp2.px)
-+ v(xdp2.pdb) v(xdp2.pud) v(xdp2.kgb) v(xdp2.kx) v(xdp2.ky) v(xdp2.kg)
++ v(xdp2.pdb) v(xdp2.pud) v(xdp2.kgb) v(xdp2.kx) v(xdp2.ky) v(xdp2.kg) v(xdp2.pg) v(xdp2.ldn) v(xdp2.ldx) v(xdp2.kz)
 
 .control
 set num_threads=1
-tran 5p 32n
+tran 5p 40n uic
 set wr_singlescale
 set wr_vecnames
-wrdata boost.dat allv
+wrdata boost.dat allv i(vidle) i(vp1d) i(vp1g) i(vp1w) i(vp2d) i(vp2g) i(vp2w)
 .endc
 .end

@@ -22,35 +22,58 @@ XDL7 DL  DLB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XDL8 DL  DLB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PULL-UP PULSE
-* PUB = NAND(ON, DLB) is low only between ON and the kick, so the pull-up is off while the line sits above VDD
+* PUB = NAND(ON, DLB) is low only between ON and the kick. PUD follows the pull-up's own gate PG through
+* an inverter with a high threshold, so the kick waits until PG is nearly back at VDD.
 XPU1 PUB ON  VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
 XPU2 PUB DLB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
 XPU3 PUB ON  PX  VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XPU4 PX  DLB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XPD1 PDB PUB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPD2 PDB PUB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPD3 PUD PDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XPD4 PUD PDB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPD1 PDB PG  VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPD2 PDB PG  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPD3 PUD PDB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPD4 PUD PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * KICK STAGE
-* KG = AND(ON, DL, PUD): the kick waits until the pull-up gate is back at VDD, or the pull-up would drain it
-XKA1 KGB ON  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XKA2 KGB DL  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XKA5 KGB PUD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XKA3 KGB ON  KX  VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XKA4 KX  DL  KY  VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XKA6 KY  PUD VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XKB1 KG  KGB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
-XKB2 KG  KGB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* 40 um: lifts up to 1 pF of boost capacitor by VCM in about 0.1 ns with 0.8 V of gate drive
-XKU KICK KG  VCM VSS sg13_lv_nmos w=40u l=0.13u ng=20
-XKD KICK KGB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
+* KG = AND(ON, DL, PUD). ON sits at the foot of the stack, so that its falling edge at the end of the window
+* does not couple into KGB, whose undershoot would add to the line's stress on XLF and XLT.
+XKA1 KGB ON  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XKA2 KGB DL  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XKA5 KGB PUD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XKA6 KGB PUD KX  VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XKA4 KX  DL  KY  VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XKA3 KY  ON  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XKB1 KG  KGB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
+XKB2 KG  KGB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* 80 um: lifts the 3.4 pF of P1 by VCM in under 0.3 ns at ss_cold, where its gate drive is only about 0.1 V
+XKU KICK KG  VCM VSS sg13_lv_nmos w=80u l=0.13u ng=40
+* 60 um: holds the bottom plate near VSS while XLU charges the line and the boost capacitor through it
+XKD KICK KGB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
+
+* PULL-UP GATE
+* While the line is kicked, PG is cut from PUB and tied to the line, so that neither XLU's channel nor
+* the NAND's pull-up can drain the line into VDD. XLP's gate KZ is lifted to the line with it, because
+* with its gate at VDD it would leak with VSG equal to the kick.
+XLT PG  KGB PUB VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* 12 um: returns PG to VDD in about 0.2 ns at ss; KZ's charge comes from the line at every kick
+XLP PG  KZ  PUB VDD sg13_lv_pmos w=12u l=0.13u ng=6
+* 8 um: PG follows the line within the kick's rise
+XLF PG  KGB LINE VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XZP KZ  KGB LINE VDD sg13_lv_pmos w=1u l=0.13u
+XZN KZ  KGB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* PULL-DOWN GATE
+* LDN = NOR(ON, KG): at the end of the window the pull-down waits until XKU is off, or it would pull
+* the kick's charge out of VCM through the boost capacitor
+XLN1 LDX ON  VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XLN2 LDN KG  LDX VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XLN3 LDN ON  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XLN4 LDN KG  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * LINE STAGE
-* 120 um: charges line and boost capacitor (up to 1 pF) to VDD within the pulse
-XLU LINE PUB VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
-* Pull-down on ONB: it releases the line as soon as the window opens and clamps the undershoot when KICK falls
-XLD LINE ONB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
+* 120 um: charges a line and its boost capacitor to VDD within the pulse up to about 2 pF together; P1's
+* 4.5 pF stops some 30 mV short at tt
+XLU LINE PG  VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
+XLD LINE LDN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
 
 * WIRE ESTIMATES
 CWK KICK VSS 10f

@@ -58,21 +58,22 @@ XDF2 F2E PHI2 F2L F2K VCM VDD VSS pfb_boostdrv
 XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 
 * BOOST CAPACITORS
-* Three times the whole line: switch gates, driver junctions (about 70 fF) and wire
-* 128 um of reset switch
-XCBR RL RK cap_cmim w=23.5u l=23.5u
-* 240 um of sharing switch
-XCBP1 P1L P1K cap_cmim w=29.5u l=29.5u
-* 16 um of output reset, sized for the same kick share as F1 and F2
-XCBRO ROL ROK cap_cmim w=10.5u l=10.5u
-* 160 um of half bridge
-XCBP2 P2L P2K cap_cmim w=25.0u l=25.0u
+* Three times the line counted at tt (switch gates, driver and wire). Where the pull-up's turn-off already
+* lifts the line before the kick, the capacitor is trimmed to a kick of 0.75 VCM at tt.
+* 128 um of reset switch, as F1
+XCBR RL RK cap_cmim w=25.0u l=25.0u
+* 240 um of sharing switch and about 590 fF of wire: three times the line
+XCBP1 P1L P1K cap_cmim w=47.4u l=47.4u
+* 16 um of output reset
+XCBRO ROL ROK cap_cmim w=18.0u l=18.0u
+* 160 um of half bridge and about 130 fF of wire
+XCBP2 P2L P2K cap_cmim w=30.0u l=30.0u
 * 128 um of stage-1 switch
-XCBF1 F1L F1K cap_cmim w=23.5u l=23.5u
-* 128 um of stage-2 switch
-XCBF2 F2L F2K cap_cmim w=23.5u l=23.5u
-* 32 um of output switch, sized for the same kick share as F1 and F2
-XCBO OL OK cap_cmim w=11.9u l=11.9u
+XCBF1 F1L F1K cap_cmim w=25.0u l=25.0u
+* 128 um of stage-2 switch, as F1
+XCBF2 F2L F2K cap_cmim w=25.0u l=25.0u
+* 32 um of output switch
+XCBO OL OK cap_cmim w=19.0u l=19.0u
 
 * TEST PATH
 XTM OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N MUXP MUXN
@@ -111,11 +112,12 @@ CWGP11 GP11 VSS 20f
 CWGN11 GN11 VSS 20f
 CWGP12 GP12 VSS 20f
 CWGN12 GN12 VSS 20f
-* boosted lines
+* boosted lines. P1 and P2 run along the row of slices to their drivers, about 430 um at 0.2 fF/um as
+* branch 0's P1 track; each slice carries its own share of both lines.
 CWRL RL VSS 40f
-CWP1L P1L VSS 60f
+CWP1L P1L VSS 90f
 CWROL ROL VSS 20f
-CWP2L P2L VSS 40f
+CWP2L P2L VSS 90f
 CWF1L F1L VSS 40f
 CWF2L F2L VSS 40f
 CWOL OL VSS 20f
