@@ -224,6 +224,9 @@ def main():
         worst = max((case for case in cases if case["pair"] == pair), key=lambda case: case["volts"])
         figures[f"{pair}_max_v"] = worst["volts"]
         figures[f"{pair}_worst"] = worst
+    figures["device_max_v"] = {}
+    for case in cases:
+        figures["device_max_v"].setdefault(case["instance"], {})[case["pair"]] = case["volts"]
     figures["junction_forward"] = forward_bias(devices, waves, time)
     figures["devices"] = len(devices)
     (run / "boost.json").write_text(json.dumps(figures, indent=1))
