@@ -42,7 +42,7 @@ VP2D p2l p2d 0
 
 * BOOST CAPACITORS
 * as in pfb_top
-XCBP1 p1l p1k cap_cmim w=47.4u l=47.4u
+XCBP1 p1l p1k cap_cmim w=48.5u l=48.5u
 XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
 
 * WIRE

@@ -63,7 +63,7 @@ XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 * 128 um of reset switch, as F1
 XCBR RL RK cap_cmim w=25.0u l=25.0u
 * 240 um of sharing switch and about 590 fF of wire: three times the line
-XCBP1 P1L P1K cap_cmim w=47.4u l=47.4u
+XCBP1 P1L P1K cap_cmim w=48.5u l=48.5u
 * 16 um of output reset
 XCBRO ROL ROK cap_cmim w=18.0u l=18.0u
 * 160 um of half bridge and about 130 fF of wire
