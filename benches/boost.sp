@@ -42,47 +42,43 @@ VP2D p2l p2d 0
 
 * BOOST CAPACITORS
 * as in pfb_top
-XCBP1 p1l p1k cap_cmim w=48.5u l=48.5u
+XCBP1 p1l p1k cap_cmim w=44.0u l=44.0u
 XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
 
 * WIRE
-* The four slices' own routes (125.5 fF of P1 and 9.7 fF of P2 each, from branch 0's extraction) and
-* pfb_top's routes to the drivers (90 fF each)
+* pfb_top's routes from the slices to the drivers; the slices carry their own
 VP1W p1l p1w 0
-CWP1L p1w 0 592f
+CWP1L p1w 0 90f
 VP2W p2l p2w 0
-CWP2L p2w 0 129f
+CWP2L p2w 0 90f
 
 * SWITCH CHANNELS
-* One source a line, so that one line's edges do not reach the other through a shared channel node
+* Every slice port but the lines sits at the top of the signal range. The gate lines are on for the first
+* 10 ns, so that the top plates start there too, as after sampling.
 VSIG sig0 0 {signal}
 RSIG1 sig0 sig1 50
 RSIG2 sig0 sig2 50
+VGON gon 0 PWL(0 {vdd} 9.9n {vdd} 10n 0)
 
-* P1 LOAD
-* Sharing switches of pfb_slice0, pfb_slice13 (twice) and pfb_slice2, both sides, one instance a finger
-* geometry (240 um in all)
+* P1 AND P2 LOADS
+* The four slices as the whole circuit has them: switches, off fingers, bridges and wiring
 VP1G p1l p1g 0
-XP1A sig1 p1g sig1 0 sg13_lv_nmos w=0.5u l=0.13u m=4
-XP1B sig1 p1g sig1 0 sg13_lv_nmos w=14.5u l=0.13u ng=8 m=4
-XP1C sig1 p1g sig1 0 sg13_lv_nmos w=2u l=0.13u m=4
-XP1D sig1 p1g sig1 0 sg13_lv_nmos w=13u l=0.13u ng=7 m=4
-XP1E sig1 p1g sig1 0 sg13_lv_nmos w=5.5u l=0.13u ng=3 m=4
-XP1F sig1 p1g sig1 0 sg13_lv_nmos w=9.5u l=0.13u ng=5 m=4
-XP1G sig1 p1g sig1 0 sg13_lv_nmos w=5u l=0.13u ng=3 m=4
-XP1H sig1 p1g sig1 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=4
-
-* P2 LOAD
-* Half bridges of the four slices, both sides (160 um)
 VP2G p2l p2g 0
-XP2A sig2 p2g sig2 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=8
+XS0 sig1 sig1 gon gon gon gon gon gon gon gon p1g p2g sig1 sig1 sig1 sig1 0 pfb_slice0
+XS1 sig1 sig1 gon gon gon gon gon gon p1g p2g sig1 sig1 sig1 sig1 0 pfb_slice13
+XS2 sig1 sig1 gon gon gon gon gon gon p1g p2g sig1 sig1 sig1 sig1 0 pfb_slice2
+XS3 sig1 sig1 gon gon gon gon gon gon p1g p2g sig1 sig1 sig1 sig1 0 pfb_slice13
+* Threshold references, one finger each more on the lines: a 0.5 um sharing finger as in tap 0's row,
+* the narrowest on P1 and so the highest threshold there, and a 2 um bridge finger
+XP1A sig1 p1g sig1 0 sg13_lv_nmos w=0.5u l=0.13u ad=95f pd=0.88u as=0.17p ps=1.68u pre_layout=0
+XP2A sig2 p2g sig2 0 sg13_lv_nmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u pre_layout=0
 
 .option method=gear
 
 * SAVED NODES
-* The threshold is the model's own vth at the channel's level and VB = 0, which does not move with the gate.
-* XP1A has the narrowest finger on P1, and so the highest threshold there.
-.save v(phi1) v(phi2) v(en1) v(en2) v(vdd) v(vcm) v(sig1) v(sig2)
+* Every node, since the stress scan reads every device on the lines. The threshold is the model's own vth at
+* the channel's level and VB = 0, which does not move with the gate.
+.save all v(phi1) v(phi2) v(en1) v(en2) v(vdd) v(vcm) v(sig1) v(sig2)
 + v(p1l) v(p1k) v(p2l) v(p2k) v(p1d) v(p2d) v(p1g) v(p2g) v(vddl)
 + i(vidle) i(vp1d) i(vp1g) i(vp1w) i(vp2d) i(vp2g) i(vp2w)
 + @n.xp1a.nsg13_lv_nmos[vth] @n.xp2a.nsg13_lv_nmos[vth]

@@ -56,20 +56,20 @@ XQ1 q1 phi1 low low vdd 0 sg13g2_dfrbpq_1 m=12
 XQ2 q2 phi2 low low vdd 0 sg13g2_dfrbpq_1 m=18
 
 * LINE DRIVERS
-* As pfb_top wires them, with their boost capacitors. The wire, switch gates and junctions of a line
-* are one third of its boost capacitor.
+* As pfb_top wires them, with its boost capacitors. The clock sees only their enable gates, so the
+* lines' switch gates, junctions and wire are lumped.
 XDR  re  phi1 rl  rk  vcm vdd 0 pfb_boostdrv
 XDRO roe phi1 rol rok vcm vdd 0 pfb_boostdrv
 XDF1 f1e phi1 f1l f1k vcm vdd 0 pfb_boostdrv
 XDP2 p2e phi2 p2l p2k vcm vdd 0 pfb_boostdrv
 XDF2 f2e phi2 f2l f2k vcm vdd 0 pfb_boostdrv
 XDO  f2e phi2 ol  ok  vcm vdd 0 pfb_boostdrv
-XCBR  rl  rk  cap_cmim w=19.0u l=19.0u
-XCBRO rol rok cap_cmim w=14.5u l=14.5u
-XCBF1 f1l f1k cap_cmim w=23.5u l=23.5u
-XCBP2 p2l p2k cap_cmim w=25.0u l=25.0u
-XCBF2 f2l f2k cap_cmim w=23.5u l=23.5u
-XCBO  ol  ok  cap_cmim w=16.0u l=16.0u
+XCBR  rl  rk  cap_cmim w=25.0u l=25.0u
+XCBRO rol rok cap_cmim w=18.0u l=18.0u
+XCBF1 f1l f1k cap_cmim w=25.0u l=25.0u
+XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
+XCBF2 f2l f2k cap_cmim w=25.0u l=25.0u
+XCBO  ol  ok  cap_cmim w=19.0u l=19.0u
 CLR  rl  0 180f
 CLRO rol 0 105f
 CLF1 f1l 0 276f

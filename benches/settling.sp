@@ -28,12 +28,12 @@ RP2E p2s p2e 50
 XDP1 p1e vdd p1l p1k vcm vdd 0 pfb_boostdrv
 XDF1 f1e phi1 f1l f1k vcm vdd 0 pfb_boostdrv
 XDP2 p2e vdd p2l p2k vcm vdd 0 pfb_boostdrv
-XCBP1 p1l p1k cap_cmim w=29.5u l=29.5u
-XCBF1 f1l f1k cap_cmim w=23.5u l=23.5u
-XCBP2 p2l p2k cap_cmim w=25.0u l=25.0u
-CWP1L p1l 0 60f
+XCBP1 p1l p1k cap_cmim w=44.0u l=44.0u
+XCBF1 f1l f1k cap_cmim w=25.0u l=25.0u
+XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
+CWP1L p1l 0 90f
 CWF1L f1l 0 40f
-CWP2L p2l 0 40f
+CWP2L p2l 0 90f
 
 * WINDOW SLICES
 * Sampling gates held off

@@ -148,8 +148,8 @@ CWGP9 GP9 VSS 30f
 CWGN1 GN1 VSS 30f
 CWGN5 GN5 VSS 30f
 CWGN9 GN9 VSS 30f
-* P1 and P2 along the spine and their jogs to every row, as extracted on branch 0 (125.5 and 9.7 fF to
+* P1 and P2 along the spine and their jogs to every row, as extracted on branch 0 (81.9 and 10.3 fF to
 * all nets, lumped here to ground)
-CWP1 P1 VSS 125.5f
-CWP2 P2 VSS 9.7f
+CWP1 P1 VSS 81.9f
+CWP2 P2 VSS 10.3f
 .ends pfb_slice13

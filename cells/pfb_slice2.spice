@@ -122,8 +122,8 @@ CWGP10 GP10 VSS 30f
 CWGN2 GN2 VSS 30f
 CWGN6 GN6 VSS 30f
 CWGN10 GN10 VSS 30f
-* P1 and P2 along the spine and their jogs to every row, as extracted on branch 0 (125.5 and 9.7 fF to
+* P1 and P2 along the spine and their jogs to every row, as extracted on branch 0 (81.9 and 10.3 fF to
 * all nets, lumped here to ground)
-CWP1 P1 VSS 125.5f
-CWP2 P2 VSS 9.7f
+CWP1 P1 VSS 81.9f
+CWP2 P2 VSS 10.3f
 .ends pfb_slice2

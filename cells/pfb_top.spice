@@ -62,8 +62,8 @@ XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 * lifts the line before the kick, the capacitor is trimmed to a kick of 0.75 VCM at tt.
 * 128 um of reset switch, as F1
 XCBR RL RK cap_cmim w=25.0u l=25.0u
-* 240 um of sharing switch and about 590 fF of wire: three times the line
-XCBP1 P1L P1K cap_cmim w=48.5u l=48.5u
+* 240 um of sharing switch, its wire and the driver: three times the 966 fF that the boost bench counts at tt
+XCBP1 P1L P1K cap_cmim w=44.0u l=44.0u
 * 16 um of output reset
 XCBRO ROL ROK cap_cmim w=18.0u l=18.0u
 * 160 um of half bridge and about 130 fF of wire

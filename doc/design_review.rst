@@ -302,7 +302,7 @@ signoff/pending.
        rows ran at VCM 0.40 V only.
      - serious
      - The pull-up keeps its well on VDD and its gate follows the line while the line is
-       kicked (pfb_boostdrv). FIXLATER15
+       kicked: a transmission gate cuts XLU's gate (PG) from its driver at the kick and a PMOS ties PG to the line, with the transmission gate's own PMOS gate following the line too. The pull-down waits until the kick switch is off (pfb_boostdrv, doc/notes/pullup_gate_follows_line.md, doc/notes/kick_release_order.md).
      - boost and rocheck benches at VCM 0.40 and 0.43 V at ss_hot and ss_cold (rows
        overdrive, overdrive_vcm_high, small_lines_overdrive,
        small_lines_overdrive_vcm_high), with the current out of P1 over its hold and the
@@ -322,7 +322,7 @@ signoff/pending.
      - serious
      - A cross-coupled off finger from the other input beside every sampling switch, in
        pfb_slice0 (drawn) and in the schematic slices, and VSS between the bus jogs and
-       the VIN jogs. FIXLATER17
+       the VIN jogs. The schematic slices carry branch 0's new extraction, coupling to both inputs included (doc/notes/slice0_input_coupling.md).
      - window bench prints the coupling left on every held node from the simulated
        netlists (row input_coupling, 0.1 unit over the four branches); channels bench
        (row sidelobe_transistors). The model's term for what is left is open with
@@ -331,13 +331,13 @@ signoff/pending.
      - Taps 0 and 12 carried 3.44 fF of fixed parasitic on 25 fF against 1.87 fF for a
        unit of taps 4 and 8, 5.8 % too much weight.
      - moderate
-     - FIXLATER18
+     - The MIMs of taps 0 and 12 are trimmed to 3.875 um, and those of the 5- and 4-unit rows of the schematic slices to 4.025 and 4.015 um, so every unit with its share of wiring weighs the same (doc/notes/slice0_end_taps.md, doc/notes/branch_junctions.md).
      - testmode bench (row end_taps, taps 0 and 12 within 1 % of one unit); extracted
        wiring a node over its units (doc/floorplan.md).
    * - 19
      - The P half of pfb_slice0 reached VSS only through the substrate, which LVS merges.
      - serious
-     - Both halves' VSS meet in metal inside the cell. FIXLATER19
+     - Both halves' VSS meet in metal inside the cell, through Metal3 bridges across the centre (doc/notes/slice0_vss_substrate.md).
      - the layout script's own check that every VSS shape is one metal net, which fails
        the build; its tests in tests/.
    * - 20
@@ -346,7 +346,7 @@ signoff/pending.
      - moderate
      - The schematic slices carry branch 0's extracted P1, P2 and gate-line wiring, and
        each boost capacitor is sized to its line on the three-times rule with the
-       switches' on-state gate capacitance and every junction. FIXLATER20
+       switches' on-state gate capacitance and every junction, and the boost and rocheck benches load each line with the slices themselves (doc/notes/boost_capacitor_sizes.md).
      - boost and rocheck benches on those lines (rows as for row 15).
    * - 21
      - The window bench, which makes the locked side-lobe rows, left every switch term
