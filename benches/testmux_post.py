@@ -105,8 +105,10 @@ def main():
     print(describe("thin-oxide worst", thin))
     print(describe("thick-oxide worst", thick))
     print(f"lowest shifter output: {lowest}, highest: {highest}")
-    for name in ("thick_max_v", "thin_max_v", "gate_high_v", "gate_shortfall_mv", "gate_low_v", "output_min_v",
-                 "output_over_mv"):
+    # The thick-oxide limit is VDDH itself, so the figure is printed to the microvolt: a residue of a few
+    # tens of microvolts above VDDH must not round down to a pass
+    print(f"thick_max_v = {figures['thick_max_v']:.6f}")
+    for name in ("thin_max_v", "gate_high_v", "gate_shortfall_mv", "gate_low_v", "output_min_v", "output_over_mv"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"switch_ns = {switch_ns:.3f}")
     print(f"flip_errors = {figures['flip_errors']}")

@@ -1,12 +1,17 @@
 .subckt pfb_testbuf MUXP MUXN TOUTP TOUTN ENH VDDH VSS
+* Off state: TOUTP and TOUTN are parked at VDDH, and REF and SP/SN at TOUTP and TOUTN, so every node
+* that faces VDDH when ENH is low sits behind a cascode or at the same level as its neighbours
 
 * BIAS REFERENCE
 * About 100 uA: (VDDH - VSG) across 80 squares of rppd
 XRB REF RX VSS rppd w=0.5u l=40u
-XNE RX ENH VSS VSS sg13_hv_nmos w=2u l=0.45u
 XPR REF REF VDDH VDDH sg13_hv_pmos w=10u l=1u ng=2
-* Off state: mirror gate pulled to VDDH, so neither follower draws current
-XPO REF ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+* RX is parked at VDDH when off, so the switch sees it only through XNC, whose source then stays at least
+* 0.7 V lower. The 3 squares under the switch keep its VGS 50 mV or more below ENH while the current flows.
+XNC RX REF RM VSS sg13_hv_nmos w=2u l=0.45u
+XNE RM ENH RS VSS sg13_hv_nmos w=2u l=0.45u
+XRS RS VSS VSS rppd w=0.5u l=1.5u
+XPO REF ENH TOUTP VDDH sg13_hv_pmos w=1u l=0.45u
 
 * INPUT FOLLOWERS
 * The selected output floats once O opens, and a follower's gate-source capacitance would carry the
@@ -16,18 +21,28 @@ XPAP SP REF VDDH VDDH sg13_hv_pmos w=2u l=1u
 XPAN SN REF VDDH VDDH sg13_hv_pmos w=2u l=1u
 XSAP DP MUXP SP SP sg13_hv_pmos w=2u l=0.45u
 XSAN DN MUXN SN SN sg13_hv_pmos w=2u l=0.45u
-* Off state: the stage's wells are held at VDDH, since floating they are kicked below ground, and its
-* drains are cut from VSS, since the held well would otherwise draw 0.3 mA through the follower
-XPSP SP ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
-XPSN SN ENH VDDH VDDH sg13_hv_pmos w=1u l=0.45u
-XNDP DP ENH VSS VSS sg13_hv_nmos w=1u l=0.45u
-XNDN DN ENH VSS VSS sg13_hv_nmos w=1u l=0.45u
+XPSP SP ENH TOUTP VDDH sg13_hv_pmos w=1u l=0.45u
+XPSN SN ENH TOUTN VDDH sg13_hv_pmos w=1u l=0.45u
+
+* FOLLOWER DRAINS
+* Both followers of a side drain into DP or DN, which is cut from VSS while ENH is low. The cut has the
+* same cascode as the reference. 6 squares still give about 30 mV on DSP at ss_hot while only the input
+* follower conducts, so XNDP keeps its VGS below ENH while ENH settles.
+XNCP DP REF DMP VSS sg13_hv_nmos w=8u l=0.45u
+XNCN DN REF DMN VSS sg13_hv_nmos w=8u l=0.45u
+XNDP DMP ENH DSP VSS sg13_hv_nmos w=8u l=0.45u
+XNDN DMN ENH DSN VSS sg13_hv_nmos w=8u l=0.45u
+XRSP DSP VSS VSS rppd w=0.5u l=3u
+XRSN DSN VSS VSS rppd w=0.5u l=3u
 
 * OUTPUT FOLLOWERS
 * Twice the reference current, 200 uA a side: slews 5 pF by 0.2 V in 5 ns
 XPBP TOUTP REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
 XPBN TOUTN REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
 * Bulk on the source: no body effect, so the gain stays near one over the output range
-XSFP VSS SP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
-XSFN VSS SN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
+XSFP DP SP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
+XSFN DN SN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
+* Output park: brings the tester's 5 pF to within 10 mV of VDDH about 50 ns after power-up at tt
+XPTP TOUTP ENH VDDH VDDH sg13_hv_pmos w=4u l=0.45u
+XPTN TOUTN ENH VDDH VDDH sg13_hv_pmos w=4u l=0.45u
 .ends pfb_testbuf
