@@ -42,7 +42,7 @@ XPBN TOUTN REF VDDH VDDH sg13_hv_pmos w=20u l=1u ng=4
 * Bulk on the source: no body effect, so the gain stays near one over the output range
 XSFP DP SP TOUTP TOUTP sg13_hv_pmos w=20u l=0.45u ng=4
 XSFN DN SN TOUTN TOUTN sg13_hv_pmos w=20u l=0.45u ng=4
-* Output park: brings the tester's 5 pF to within 10 mV of VDDH about 50 ns after power-up at tt
-XPTP TOUTP ENH VDDH VDDH sg13_hv_pmos w=4u l=0.45u
-XPTN TOUTN ENH VDDH VDDH sg13_hv_pmos w=4u l=0.45u
+* Output park: brings the tester's 5 pF to within 10 mV of VDDH about 20 ns after power-up at tt
+XPTP TOUTP ENH VDDH VDDH sg13_hv_pmos w=10u l=0.45u
+XPTN TOUTN ENH VDDH VDDH sg13_hv_pmos w=10u l=0.45u
 .ends pfb_testbuf
