@@ -6,7 +6,7 @@
 * About 100 uA: (VDDH - VSG) across 80 squares of rppd
 XRB REF RX VSS rppd w=0.5u l=40u
 XPR REF REF VDDH VDDH sg13_hv_pmos w=10u l=1u ng=2
-* RX is parked at VDDH when off, so the switch sees it only through XNC, whose source then stays at least
+* RX is parked at VDDH when off, so the switch sees it only through XNC, whose source then stays about
 * 0.7 V lower. The 3 squares under the switch keep its VGS 50 mV or more below ENH while the current flows.
 XNC RX REF RM VSS sg13_hv_nmos w=2u l=0.45u
 XNE RM ENH RS VSS sg13_hv_nmos w=2u l=0.45u
@@ -26,8 +26,8 @@ XPSN SN ENH TOUTN VDDH sg13_hv_pmos w=1u l=0.45u
 
 * FOLLOWER DRAINS
 * Both followers of a side drain into DP or DN, which is cut from VSS while ENH is low. The cut has the
-* same cascode as the reference. 6 squares still give about 30 mV on DSP at ss_hot while only the input
-* follower conducts, so XNDP keeps its VGS below ENH while ENH settles.
+* same cascode as the reference. 6 squares keep tens of millivolts on DSP even while only the input
+* follower conducts (TOUT still low at an enable), so the VGS of XNDP stays below ENH as ENH settles.
 XNCP DP REF DMP VSS sg13_hv_nmos w=8u l=0.45u
 XNCN DN REF DMN VSS sg13_hv_nmos w=8u l=0.45u
 XNDP DMP ENH DSP VSS sg13_hv_nmos w=8u l=0.45u

@@ -32,12 +32,21 @@ Block bench benches/testmux.sp: pfb_testmux and pfb_testbuf on their real loads 
 | ss_hot | 2.974 V | 1.260 V | -3.8 mV | 0.4 mV | 2.887 V | 29.5 ns |
 | ss_cold | 2.974 V | 1.296 V | -4.1 mV | 0.1 mV | 2.956 V | 22.4 ns |
 | ss_cold_high (ss, -40 C, 1.32 V, 3.63 V) | 3.636 V | 1.539 V | -6.3 mV | 0.0 mV | 3.624 V | 18.3 ns |
+| ff_hot, VDDH redesign | 3.629979 V | 1.479 V | -83 mV | 13.3 mV | 3.629 V | 3.7 ns |
+| tt, VDDH redesign | 3.299993 V | 1.394 V | -81 mV | 12.8 mV | 3.300 V | 4.1 ns |
+| ss_hot, VDDH redesign | 2.969946 V | 1.261 V | -69 mV | 9.3 mV | 2.969 V | 6.9 ns |
+| ss_cold, VDDH redesign | 2.969988 V | 1.296 V | -77 mV | 9.2 mV | 2.970 V | 5.2 ns |
+| ss_cold_high, VDDH redesign | 3.629999 V | 1.540 V | -90 mV | 14.4 mV | 3.630 V | 3.5 ns |
+
+The rows marked VDDH redesign are the circuit of doc/notes/testmux_thick_oxide_vddh.md. There the lowest output is ENHB and the highest is ENH during a channel change, and neither faces a device whose other terminal sits at the opposite rail, so those excursions no longer count against the thick-oxide limit.
 
 Every shifter flipped at every corner. At ff_hot the worst thick-oxide device is now XNE of the buffer (RX at 3.6345 V, 0.5 mV inside the limit), and the shifters' own worst is 3.634 V. At ss_cold_high the low-side PMOS of XLS0 sees 3.636 V for under a nanosecond. The thick-oxide row is set at ff_hot only, so this is recorded, not judged.
 
 On the whole circuit (stress bench at ff_hot with VCM = 0.43 V, test path on from 100 to 150 ns) the largest thick-oxide voltage is 3.6345 V on XNE of the buffer, and 3.634 V on the low-side PMOS of XLS0. GH0 and GH0B stay between -3.9 mV and 3.6308 V, ENH and ENHB between -2.3 mV and 3.6311 V. This scan covers the 1255 devices whose nets the deck saves, every device except the 1432 inside the sequencer's kit cells (see below).
 
 ## Open points
+
+The first point below was closed by the VDDH redesign (doc/notes/testmux_thick_oxide_vddh.md), which removed XNE's floating drain, the overlapped drive and the holding pair. The stress deck's save list, the second point, now has to follow that design in turn.
 
 - RX in pfb_testbuf floats at VDDH whenever the buffer is off, so the margin at XNE is set by how slowly ENH rises. Holding RX to VDDH with a small PMOS on ENH while the buffer is off, or placing XNE between the resistor and VDDH, would remove this sensitivity.
 - The whole-circuit stress deck saves every net on a MOS terminal by name. The cascode and overlap nodes added here (X1, X2 of each shifter, N1, N3 of each overlap driver) must be added to its save list, which the stress script prints with --save-list. The list also lacks the 707 nets inside the sequencer's kit cells (and RST_N, TEST_SEL, VALID at the top), so the stress script stops on the kit-cell sequencer whatever the test mux holds.
