@@ -62,7 +62,7 @@ Testmux bench (benches/testmux.sp), run with `signoff sim signoff/iwaku.toml tes
 
 The largest figure at every corner belongs to a park in the off state (REF at VDDH through TOUTP, ENH at VSS), which is VDDH less the leakage offsets of two tied nodes. ENH never goes below its off level after an enable edge. The test mux used to take 14 to 30 ns for a channel change and now takes 4 to 7 ns.
 
-At 144 ns of the bench (channel 2 selected, MUXP - MUXN = 0.4 V) the buffer's gain is 0.965 at ff_hot and tt, 0.912 at ss_hot and 0.843 at ss_cold, with TOUTP at 2.62, 2.74, 2.60 and 2.77 V. At ss_cold the output mirror has about 0.2 V left below VDDH, which limits the gain as before.
+At 144 ns of the bench (channel 2 selected, MUXP - MUXN = 0.4 V) the buffer's gain is 0.965 at ff_hot and tt, 0.912 at ss_hot and 0.843 at ss_cold, with TOUTP at 2.62, 2.74, 2.60 and 2.77 V. The previous circuit read 0.961 at tt on the same bench (TOUTP at 2.77 V), and its output was still settling from 0 V at that point. At ss_cold the output mirror has about 0.2 V left below VDDH, which limits the gain as before.
 
 The power bench at tt (`signoff sim signoff/iwaku.toml power --corner tt`) reads 1.824 mW with the test buffer off, of which VDDH supplies 0.19 uW, about 56 nA of leakage and of the mirror diodes' decay. While the test path is on, each active shifter draws its reference current from VDDH as well.
 
