@@ -214,7 +214,7 @@ def main():
     print(describe("thin-oxide worst", thin))
     print(describe("thick-oxide worst", thick))
     print(f"thin_max_v = {thin['volts']:.4f}")
-    print(f"thick_max_v = {thick['volts']:.4f}")
+    print(f"thick_max_v = {thick['volts']:.6f}")
 
 
 if __name__ == "__main__":

@@ -410,7 +410,7 @@ signoff/pending.
      - The thick-oxide rows allowed 3.635 V while the plan holds thick oxide to VDDH
        (3.63 V at ff_hot); 3.6344 V was measured.
      - moderate
-     - The rows hold VDDH. FIXLATER30
+     - The rows hold VDDH. The test-mux level shifters pull up through a PMOS mirror that draws current only while selected, every thick-oxide device sits under a cascode, the enable edge is ordered so that no rail-held node is kicked outwards, and the test buffer parks its off-state nodes together at VDDH (doc/notes/testmux_thick_oxide_vddh.md).
      - stress bench (row thick_oxide) and testmux bench (row testmux_thick_oxide) at
        ff_hot.
    * - 31

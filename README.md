@@ -79,12 +79,15 @@ The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on t
 
 - P1 is held on with R while RST_N is low, so reset clears every unit to VCM and the first frame that VALID marks is right (doc/notes/reset_clearing.md). RST_N must stay low for at least one clock cycle.
 - P2 is a level from the rising phi2 of cycle 12 to that of cycle 13, and its driver's window input is tied high. In the phi2 window of cycle 13 alone the bridge left 0.18 to 0.29 % of a step at the slow corners (doc/notes/half_bridge_settling.md). ro_en and p2_en are now one register, so synthesis adds an output buffer.
-- Branch 0 is drawn with one sub-group a row and every row its own node with its own switch fingers (doc/notes/slice0_row_nodes.md). Branches 1 to 3 stay schematic and carry the wire loads extracted from branch 0: a top plate has 1.44 fF a unit and 1.90 fF a row of up to six units to ground, and 0.052 fF a unit to the input line and to its half bus. A half bus has 27.5 or 27.0 fF in all and a gate line 30 fF. Lumping the whole top-plate load to ground had leaned the window by branch (doc/notes/branch_wire_estimates.md).
+- Branch 0 is drawn with one sub-group a row and every row its own node with its own switch fingers (doc/notes/slice0_row_nodes.md). Beside every sampling finger sits an off finger of the same width from the other input, with its gate on VSS, so a held top plate follows both inputs alike, and VSS shields run between the bus jogs and the input jogs. The differential coupling left on the held nodes is 0.0006 unit over the four branches (doc/notes/slice0_input_coupling.md). The MIMs of the one-unit taps 0 and 12 are trimmed to 3.875 um (doc/notes/slice0_end_taps.md), and both halves' VSS meet in metal, which the layout build checks (doc/notes/slice0_vss_substrate.md).
+- Branches 1 to 3 stay schematic, written as branch 0 is drawn: a finger a row of up to six units with branch 0's junction areas and its extracted device model, the off fingers, branch 0's extracted wiring, and the MIMs of 5- and 4-unit rows trimmed to 4.025 and 4.015 um so that every unit with its share of the row stub weighs the same. As multi-finger devices with the kit's pre-layout overlaps they weighed a unit 0.7 % more than branch 0 (doc/notes/branch_junctions.md, doc/notes/branch_wire_estimates.md).
+- Every half bus carries the same junctions: dummy output junctions on the four halves without an output switch, and stages 1 and 2 put one drain and one source on every half (doc/notes/bus_junction_balance.md).
 - The clock generator's gap is an rppd and gate-capacitance RC, and its PHI2 buffer is scaled to the lighter PHI2 load (doc/notes/clkgen_gap_loads.md).
-- The test-mux level shifters have cascoded pull-downs and a holding pair (doc/notes/testmux_shifter_cascode.md), and the RO and O boost capacitors are sized from their lines (doc/notes/kick_level_small_lines.md).
+- The kicked line drivers keep their pull-up's well on VDD, and its gate follows the line while the line is kicked, which stopped P1 drooping over its 15 ns hold (doc/notes/pullup_gate_follows_line.md, doc/notes/kick_release_order.md). The boost capacitors are sized to lines that carry branch 0's extracted wiring, counted by the boost and rocheck benches, which load each line as the whole circuit does (doc/notes/boost_capacitor_sizes.md). Every overdrive row also runs with VCM at 0.43 V.
+- The test-mux level shifters pull up through a PMOS mirror, every thick-oxide device sits under a cascode, and the test buffer parks its off-state nodes at VDDH together, so no thick-oxide device sees more than VDDH (doc/notes/testmux_thick_oxide_vddh.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
 - The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).
-- The test buffer has a small input follower ahead of each output follower, so the output follower's gate-source charge no longer reaches the selected output while its 5 pF settles. Each test-mode reading held -3.9 % of the previous one, which leaned the window (doc/notes/testbuf_kickback.md). TOUT sits at about 2.6 V at tt, one more VSG above the output than the plan's 1.4 V. The reset switches are twice as wide, so that the one phi1 window of cycle 15 clears the units at the slow corners too (doc/notes/unit_clearing_residue.md).
+- The test buffer has a small input follower ahead of each output follower, so the output follower's gate-source charge no longer reaches the selected output while its 5 pF settles. Each test-mode reading held -3.9 % of the previous one, which leaned the window (doc/notes/testbuf_kickback.md). TOUT sits at about 2.6 V at tt, one more VSG above the output than the plan's 1.4 V, and at VDDH while the test path is off. The reset switches are twice as wide, so that the one phi1 window of cycle 15 clears the units at the slow corners too (doc/notes/unit_clearing_residue.md).
 
 ## Logic and transistors
 

@@ -26,3 +26,5 @@ A small input follower now sits between the mux and the output follower in each 
 With the new buffer, the same select sequence (event-driven sequencer) reads X0 as 0.000, 24.846, 24.828, 24.824, 24.852 and 0.007 mV, and TOUT leaves 0.16 % of a frame in the next one, because the output follower is still settling on 5 pF when the reading is taken. The testmux bench passes its rows at tt, ss_cold and ff_hot with the new stage (thick oxide 3.634 V at ff_hot).
 
 Over the 14 frames of the testmode bench (all four corners, run alone on this tree), the coefficient error went from 0.68 to 1.24 % to 0.36 to 0.96 %, and the predicted side-lobe from 49.9 to 52.6 dB to 51.9 to 52.8 dB. The slow corners still leaned the other way, which doc/notes/unit_clearing_residue.md follows up.
+
+The off state described here was later rebuilt so that no thick-oxide device sees more than VDDH: the buffer now parks its outputs at VDDH and its inner nodes at the outputs, and its switches sit under cascodes (doc/notes/testmux_thick_oxide_vddh.md).
