@@ -60,14 +60,18 @@ XL2N out2n  0 cap_cmim w=11.5u l=11.5u
 * slice sits on the buses with its halves swapped, so its groups t5b and t9b form half A. Each
 * unit's own plate node sits behind the kit's 55 mOhm series resistor, so it is set too. Branch 0 is
 * drawn, and its extracted units start at 0 V, as uic leaves them, which only loads the F1 line.
-.ic v(xs1.t1ap)=0.6 v(xs1.xc1ap.1)=0.6 v(xs1.t1an)=0.2 v(xs1.xc1an.1)=0.2 v(xs1.t5ap)=0.6 v(xs1.xc5ap.1)=0.6
-+ v(xs1.t5an)=0.2 v(xs1.xc5an.1)=0.2 v(xs1.t5bp)=0.4 v(xs1.xc5bp.1)=0.4 v(xs1.t5bn)=0.4 v(xs1.xc5bn.1)=0.4
-+ v(xs1.t9bp)=0.4 v(xs1.xc9bp.1)=0.4 v(xs1.t9bn)=0.4 v(xs1.xc9bn.1)=0.4 v(xs2.t2ap)=0.4 v(xs2.xc2ap.1)=0.4
-+ v(xs2.t2an)=0.4 v(xs2.xc2an.1)=0.4 v(xs2.t6ap)=0.4 v(xs2.xc6ap.1)=0.4 v(xs2.t6an)=0.4 v(xs2.xc6an.1)=0.4
-+ v(xs2.t6bp)=0.4 v(xs2.xc6bp.1)=0.4 v(xs2.t6bn)=0.4 v(xs2.xc6bn.1)=0.4 v(xs2.t10bp)=0.4 v(xs2.xc10bp.1)=0.4
-+ v(xs2.t10bn)=0.4 v(xs2.xc10bn.1)=0.4 v(xs3.t1ap)=0.4 v(xs3.xc1ap.1)=0.4 v(xs3.t1an)=0.4 v(xs3.xc1an.1)=0.4
-+ v(xs3.t5ap)=0.4 v(xs3.xc5ap.1)=0.4 v(xs3.t5an)=0.4 v(xs3.xc5an.1)=0.4 v(xs3.t5bp)=0.2 v(xs3.xc5bp.1)=0.2
-+ v(xs3.t5bn)=0.6 v(xs3.xc5bn.1)=0.6 v(xs3.t9bp)=0.2 v(xs3.xc9bp.1)=0.2 v(xs3.t9bn)=0.6 v(xs3.xc9bn.1)=0.6
+.ic v(xs1.t1ap)=0.6 v(xs1.xc1ap.1)=0.6 v(xs1.t5ap)=0.6 v(xs1.xc5ap_6.1)=0.6 v(xs1.xc5ap_5.1)=0.6
++ v(xs1.t5bp)=0.4 v(xs1.xc5bp_6.1)=0.4 v(xs1.xc5bp_5.1)=0.4 v(xs1.t9bp)=0.4 v(xs1.xc9bp_5.1)=0.4
++ v(xs1.xc9bp_4.1)=0.4 v(xs1.t1an)=0.2 v(xs1.xc1an.1)=0.2 v(xs1.t5an)=0.2 v(xs1.xc5an_6.1)=0.2
++ v(xs1.xc5an_5.1)=0.2 v(xs1.t5bn)=0.4 v(xs1.xc5bn_6.1)=0.4 v(xs1.xc5bn_5.1)=0.4 v(xs1.t9bn)=0.4
++ v(xs1.xc9bn_5.1)=0.4 v(xs1.xc9bn_4.1)=0.4 v(xs2.t2ap)=0.4 v(xs2.xc2ap.1)=0.4 v(xs2.t6ap)=0.4
++ v(xs2.xc6ap.1)=0.4 v(xs2.t6bp)=0.4 v(xs2.xc6bp.1)=0.4 v(xs2.t10bp)=0.4 v(xs2.xc10bp.1)=0.4 v(xs2.t2an)=0.4
++ v(xs2.xc2an.1)=0.4 v(xs2.t6an)=0.4 v(xs2.xc6an.1)=0.4 v(xs2.t6bn)=0.4 v(xs2.xc6bn.1)=0.4 v(xs2.t10bn)=0.4
++ v(xs2.xc10bn.1)=0.4 v(xs3.t1ap)=0.4 v(xs3.xc1ap.1)=0.4 v(xs3.t5ap)=0.4 v(xs3.xc5ap_6.1)=0.4
++ v(xs3.xc5ap_5.1)=0.4 v(xs3.t5bp)=0.2 v(xs3.xc5bp_6.1)=0.2 v(xs3.xc5bp_5.1)=0.2 v(xs3.t9bp)=0.2
++ v(xs3.xc9bp_5.1)=0.2 v(xs3.xc9bp_4.1)=0.2 v(xs3.t1an)=0.4 v(xs3.xc1an.1)=0.4 v(xs3.t5an)=0.4
++ v(xs3.xc5an_6.1)=0.4 v(xs3.xc5an_5.1)=0.4 v(xs3.t5bn)=0.6 v(xs3.xc5bn_6.1)=0.6 v(xs3.xc5bn_5.1)=0.6
++ v(xs3.t9bn)=0.6 v(xs3.xc9bn_5.1)=0.6 v(xs3.xc9bn_4.1)=0.6
 .ic v(z1ap)=0.6 v(z1an)=0.2 v(z3ap)=0.2 v(z3an)=0.6 v(z1bp)=0.4 v(z1bn)=0.4 v(z3bp)=0.4 v(z3bn)=0.4
 + v(z2ap)=0.4 v(z2an)=0.4 v(z2bp)=0.4 v(z2bn)=0.4
 

@@ -15,3 +15,5 @@ XLF, XLT, XZP and XZN take their gate from KGB, and at the end of the window the
 ## Bench operating point at ss_cold
 
 With the driver's new nodes, the boost bench's operating point failed at ss_cold: gmin stepping failed, source stepping returned a wrong point, and the transient stopped at its first step on a node of the clock generator. The boost and rocheck benches now start their transient with uic, every node at zero. The clock generator settles within its first two cycles, well before the 10 ns from which the post script reads anything.
+
+The later release narrows the hand-over between lines that must never overlap. The phases bench (whole circuit, two frames) gives a smallest gap of 0.032 ns at tt, 0.052 ns at ss_cold, 0.044 ns at ss_hot and 0.020 ns at ff_hot, from F2 letting go to R rising and from F1 to O, against at least 0.331 ns before. The row line_gap (at least 0) is still met at every corner, but with little to spare.

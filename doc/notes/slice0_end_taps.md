@@ -36,4 +36,4 @@ The transistors add a fixed part that the wiring extraction does not hold: the e
 
 ## On the transistors
 
-The testmode bench at tt on the trimmed drawing (`signoff sim signoff/iwaku.toml testmode --corner tt`) reads tap 0 at 1.003 units and tap 12 at 1.017, against 1.046 to 1.063 before, with the coefficient error at 0.12 % and the predicted side-lobe at 56.4 dB. Tap 0 is within the 1 % of the project's own row end_taps, tap 12 is not. The two taps carry the same fixed parasitic within 0.01 fF and the model reads them both at 1.00, so what is left on tap 12 is not its weight. Tap 12 is the last tap sampled, and P1, which joins every top plate to its half bus, rises with phi2 of the same cycle, while tap 12's gate is still falling (its switch opens about 0.43 ns after the clock at tt, 0.68 ns at ss_cold, and the non-overlap gap is 0.3 to 0.6 ns). We take it that the bus, which floats once R lets go in cycle 11, starts to charge from the input through both switches before tap 12's switch is fully off. This is not yet shown by a run of its own, and the row stays open.
+The testmode bench at tt on the trimmed drawing (`signoff sim signoff/iwaku.toml testmode --corner tt`) reads tap 0 at 1.003 units and tap 12 at 1.017, against 1.046 to 1.063 before, with the coefficient error at 0.12 % and the predicted side-lobe at 56.4 dB. Tap 0 is within the 1 % of the project's own row end_taps, tap 12 is not. The two taps carry the same fixed parasitic within 0.01 fF and the model reads them both at 1.00, so what is left on tap 12 is not its weight. Tap 12 is the last tap sampled, and P1, which joins every top plate to its half bus, rises with phi2 of the same cycle. An overlap of tap 12's turn-off with P1's rise was the first suspect, but the phases bench at tt puts 0.84 ns between tap 12's gate line falling through 0.5 V and P1 rising through it. The cause is not found yet, and the row stays open.
