@@ -437,9 +437,10 @@ def seeds_table(sampler):
     for corner in CORNERS:
         values = seeds.get(corner, {})
         lines.append([corner] + [number(values[n]) if n in values else "" for n in range(1, count + 1)]
-                     + [number(worst(rows["sfdr"], values.values())) if values else "",
-                        number(fast[corner]) if corner in fast else ""])
-    header = ["Corner"] + [f"seed {n}" for n in range(1, count + 1)] + ["worst", "250 MHz clock"]
+                     + [number(worst(rows["sfdr"], values.values())) if values else ""]
+                     + ([number(fast[corner]) if corner in fast else ""] if fast else []))
+    # the 250 MHz stretch row is judged in the main configuration, whose table gives it
+    header = ["Corner"] + [f"seed {n}" for n in range(1, count + 1)] + ["worst"] + (["250 MHz clock"] if fast else [])
     return table(header, lines)
 
 

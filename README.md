@@ -25,30 +25,34 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-Figures from the clean-clone run of commit 167aa7d (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below), which ended SIGNOFF PASS on both configurations. The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted; the window and model rows come from the Python model on those same netlists. doc/datasheet.md gives every row at every corner, generated from the same run.
+Figures from the clean-clone run of commit 2456b3d (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below). It ended SIGNOFF OPEN on the main configuration, with the two project's own rows below that signoff/pending lists as open, and SIGNOFF PASS on the sampling configuration. Every row of the specification is met. The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted; the window and model rows come from the Python model on those same netlists. doc/datasheet.md gives every row at every corner, generated from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| sidelobe: model with mismatch, worst of 16 seeds (dB) | 38 (stretch 45) | 54.95 | 55.12 | 55.11 | 54.75 | met |
-| function_tt, function: smallest centre gain (dB) | -3 to 0 | -2.054 | -1.970 | -1.976 | -2.134 | met |
-| gain_match: spread of the four centre gains (dB) | 0.5 | 0.036 | 0.027 | 0.031 | 0.033 | met |
-| isolation: channel-1 tone, other channels lower by (dB) | 30 | 54.2 | 53.3 | 53.2 | 55.7 | met |
-| sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 83.98 | 79.00 | 77.27 | 88.84 | met |
-| sfdr_250mhz (stretch, sampling configuration) (dB) | 62 | 84.49 | 81.86 | 77.58 | 96.83 | met |
-| sfdr, whole-circuit configuration, nominal (dB) | 62 | 92.5 | 90.2 | 82.6 | 87.9 | met |
-| sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 91.1 | 84.9 | 80.5 | 86.9 | met |
-| noise: worst channel, without O (uVrms) | 300 | | 260 | | 289 | met |
-| coefficients: test mode, share of 40/240 (%) | 3 | 0.17 | 0.25 | 0.24 | 0.20 | met |
-| power: test buffer off (mW) | 4 | 1.82 | | | | met |
-| model_agreement: channel-1 centre gain, model against transistors (dB) | 0.5 | 0.003 | 0.002 | 0.003 | 0.010 | met |
+| sidelobe: model with mismatch, worst of 16 seeds (dB) | 38 (stretch 45) | 54.74 | 54.91 | 54.91 | 54.53 | met |
+| function_tt, function: smallest centre gain (dB) | -3 to 0 | -1.990 | -1.936 | -1.959 | -2.071 | met |
+| gain_match: spread of the four centre gains (dB) | 0.5 | 0.018 | 0.030 | 0.061 | 0.017 | met |
+| isolation: channel-1 tone, other channels lower by (dB) | 30 | 62.3 | 62.4 | 62.0 | 61.5 | met |
+| sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 84.37 | 79.63 | 77.93 | 88.89 | met |
+| sfdr, whole-circuit configuration, nominal (dB) | 62 | 91.7 | 89.5 | 82.8 | 88.5 | met |
+| sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 89.8 | 84.6 | 80.9 | 88.0 | met |
+| noise: worst channel, without O (uVrms) | 300 | | 256 | | 282 | met |
+| coefficients: test mode, share of 40/240 (%) | 3 | 0.12 | 0.14 | 0.19 | 0.13 | met |
+| power: test buffer off (mW) | 4 | 2.00 | | | | met |
+| model_agreement: channel-1 centre gain, model against transistors (dB) | 0.5 | 0.040 | 0.035 | 0.024 | 0.044 | met |
 | logic_bench, logic_reset: failures, unknown outputs | 0 | 0, 0 | | | | met |
 | flow_violations, flow_setup, flow_hold (slow and fast corners in one run) | 0, 0 ns, 0 ns | 0, 0.554 ns, 0.109 ns | | | | met |
-| window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.7 | 56.5 | 56.4 | 56.2 | met |
-| first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.27 | 0.24 | 0.23 | 0.28 | met |
+| sidelobe_transistors (project's own): channel 0 at the two highest predicted lobes (dB) | 55 | 55.37 | 55.07 | 53.72 | 55.37 | open, not converged |
+| end_taps (project's own): taps 0 and 12 in test mode against one unit (%) | 1 | 1.73 | 1.22 | 1.14 | 2.59 | open |
+| input_coupling (project's own): differential coupling left on the held nodes (units) | 0.1 | 0.0006 | | | | met |
+| window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.4 | 56.3 | 55.8 | 56.1 | met |
+| first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 
-The centre gains at tt are -2.054 dB (DC), -2.031 dB (I), -2.018 dB (Q) and -2.027 dB (fs/2). The model predicts the channel-1 gain from block runs at each corner (-2.034 dB at tt against -2.031 dB on the transistors). With the O opening counted, the noise is 462 uVrms at ss_hot and 515 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. The flow's slacks at 250 MHz are 0.054 ns (setup) and 0.109 ns (hold), printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
+The centre gains at tt are -1.972 dB (DC), -1.977 dB (I), -1.978 dB (Q) and -1.990 dB (fs/2). With the O opening counted, the noise is 455 uVrms at ss_hot and 504 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. Its bench still reads each opening between two single nodes, which the design review found to overstate it (signoff/pending). The flow's slacks at 250 MHz are printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
 
-The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on the clock generator's bench and 0.324 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.491 ns and line gap at least 0.331 ns on the whole circuit; P2 bridge residue at most 0.003 % and F1 join residue at most 0.020 % at the slow corners (0.1 %); kicked overdrive at least 0.158 V (P1, P2) and 0.219 V (RO, O, F1) at the slow corners (0.15 V); thin oxide at most 1.629 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.6344 V (3.635 V); the test mux's gates within 88 mV of VDDH and no missed flip; the sequencer's older testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
+The side-lobe on the transistors is read at reltol 1e-2, and short decks at 1e-3 move the same lobe by 0.5 dB at tt and 3.4 dB at ss_cold, so those figures carry no digit that is settled (doc/notes/sidelobe_transistors.md). Tap 12 reads high in test mode while tap 0 is within 0.3 %, and the cause is not found yet (doc/notes/slice0_end_taps.md).
+
+The project's own rows (CI run, every one met but the two above): clock gap 0.331 to 0.558 ns on the clock generator's bench and 0.326 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.425 ns and line gap at least 0.020 ns on the whole circuit (doc/notes/kick_release_order.md); P2 bridge residue at most 0.014 % and F1 join residue at most 0.008 % at the slow corners (0.1 %); kicked overdrive at least 0.197 V (P1 after its hold, P2) and 0.211 V (RO, O, F1) at the slow corners with VCM at 0.40 V, and 0.189 V and 0.200 V with VCM at 0.43 V (0.15 V); drivers at most 1.622 V at ff_hot with VCM at 0.43 V (1.65 V); thin oxide at most 1.625 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.629984 V on the whole circuit and 3.629979 V on the test mux's bench (VDDH, 3.63 V); the test mux's gates within 1 mV of VDDH and no missed flip; the sequencer's older testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
 ## Blocks
 
@@ -57,23 +61,23 @@ The project's own rows (CI run, every one met): clock gap 0.329 to 0.557 ns on t
 | pfb_clkgen | two-phase non-overlapping clock: PHI1 while CLK is high, PHI2 while CLK is low |
 | pfb_sequencer | frame counter, phase enables and test-select latch (RTL, rtl/pfb_sequencer.sv) |
 | pfb_bootstrap | bootstrapped gate of one tap's sampling switches, one a tap and side (drawn) |
-| pfb_boostdrv | kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through a boost capacitor of three times the line, placed in pfb_top |
-| pfb_slice0 | branch 0, taps 0, 4, 8 and 12 (1, 29, 29 and 1 units), both sides (drawn) |
+| pfb_boostdrv | kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through a boost capacitor placed in pfb_top (three times the counted line for P1, a kick of 0.75 VCM at tt for the others) |
+| pfb_slice0 | branch 0, taps 0, 4, 8 and 12 (1, 29, 29 and 1 units), both sides, with a cross-coupled off finger beside every sampling finger (drawn) |
 | pfb_slice13 | branch 1, taps 1, 5 and 9 (4, 37 and 19 units); branch 3 is the same cell reversed in time (taps 11, 7 and 3) with its halves swapped |
 | pfb_slice2 | branch 2, taps 2, 6 and 10 (10, 40 and 10 units) |
-| pfb_fft | radix-2 four-point charge-sharing FFT on the half buses ZmHS (branch m, half H, side S), with the bus resets and output switches |
+| pfb_fft | radix-2 four-point charge-sharing FFT on the half buses ZmHS (branch m, half H, side S), with the bus resets, the output switches and dummy junctions that give every half bus the same load |
 | pfb_testmux | test-path channel select, thick-oxide pass gates on VDDH |
-| pfb_testbuf | thick-oxide PMOS source followers on VDDH onto TOUT, biased from an rppd reference, off unless ENH is high |
+| pfb_testbuf | thick-oxide PMOS source followers on VDDH onto TOUT, biased from an rppd reference, off unless ENH is high, with its outputs parked at VDDH when off |
 | pfb_top | the filter bank; the deck supplies pfb_sequencer as kit cells or as event-driven gates |
 
 ## Drawn cells
 
 | Cell | Size | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|---|
-| pfb_bootstrap | 28.2 um x 43.7 um | 1,233 um2 | 91.9 fF | clean | 27 devices, 6 ports match |
-| pfb_slice0 | 122.5 um x 125.5 um | 15,374 um2 | 809.2 fF | clean | 82 devices, 17 ports match |
+| pfb_bootstrap | 28.2 um x 43.7 um | 1,233 um2 | 91.9 fF | clean | match (netgen: 33 devices after merging) |
+| pfb_slice0 | 125.7 um x 127.7 um | 16,053 um2 | 1,036.7 fF | clean | match (netgen: 123 devices after merging) |
 
-(Areas and wiring from the sampling configuration in the CI run; DRC is the kit's KLayout deck, LVS is Magic and netgen, both through signoff.) Every row of branch 0 carries 1.545 fF of route a unit and a 1.89 fF stub, and the half buses 27.5 and 27.0 fF (doc/floorplan.md). The layouts are drawn in doc/plots/layout_pfb_bootstrap.png and doc/plots/layout_pfb_slice0.png.
+(Areas and wiring from the sampling configuration in the CI run; DRC is the kit's KLayout deck, LVS is Magic and netgen, both through signoff.) A row of branch 0 carries 1.476 fF a unit and 2.32 fF a row to ground and the lines, each unit with its share weighs 26.86 to 26.95 fF, the half buses carry 28.0 and 27.1 fF, P1 81.9 fF and each input 237.5 fF (doc/floorplan.md). The layout build writes a GDS only once every VSS shape of the cell is one metal net. The layouts are drawn in doc/plots/layout_pfb_bootstrap.png and doc/plots/layout_pfb_slice0.png.
 
 ## Changes from the plan
 
@@ -95,28 +99,28 @@ The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard c
 
 ## Run times
 
-The CI run took 4,217 s (70 minutes) with an empty HOME on 8 cores, against the 50 minutes aimed at, and 60 with the model, window, logic and flow benches (signoff/pending lists it). The main configuration's checks took 3,725 s of simulation and 470 s for the planted faults; the sampling configuration ran beside it on four slots. CPU minutes come from benches/cpu_monitor.py, which reads every ngspice process's CPU time every 2 s; wall minutes run from a deck being written to its log's last line, so they include the waiting of a run that shares its core. In that run the monitor did not yet tell apart the decks of the command benches, which ran by relative name, so the model bench shows wall time only (7.3 to 7.8 minutes a corner, of which 4 to 5 minutes of CPU in dev runs at tt and ss_cold); the window bench takes about a second a seed, the logic bench 9 s and the flow about 2.5 CPU minutes.
+The CI run took 4,118 s (69 minutes) with an empty HOME on 8 cores, against the 40 minutes and 300 CPU minutes that CI aims at (signoff/pending lists it). The main configuration's checks took 3,638 s of simulation and 456 s for the planted faults; the sampling configuration ran beside it on four slots and ended after 2,257 s. CPU minutes come from benches/cpu_monitor.py, which reads every ngspice process's CPU time every 2 s; the planted faults' reruns are not in the table. The window bench takes about a second a seed, the logic bench and the flow run outside ngspice (about 0.1 and 1.3 minutes of wall time).
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| iwaku | boost |  | 0.4 | 0.3 | 0.3 |  | 1.0 |
-| iwaku | channels | 17.7 | 14.6 | 16.9 | 15.5 |  | 64.7 |
-| iwaku | clkgen | 0.8 | 0.7 | 0.8 | 0.9 | 15 more runs, 10.7 | 13.9 |
+| iwaku | boost |  | 1.4 | 1.4 |  | 3 more runs (VCM 0.43 V), 4.0 | 6.8 |
+| iwaku | channels | 31.0 | 26.5 | 29.7 | 28.5 |  | 115.7 |
+| iwaku | clkgen | 0.5 | 0.5 | 0.5 | 0.6 | 15 more runs, 9.7 | 11.8 |
+| iwaku | model | 3.5 | 3.0 | 3.1 | 3.1 |  | 12.7 |
 | iwaku | noise |  | 0.1 |  | 0.1 |  | 0.2 |
-| iwaku | phases | 5.0 | 4.3 | 4.8 | 4.5 |  | 18.6 |
-| iwaku | power | 9.6 |  |  |  |  | 9.6 |
-| iwaku | rocheck |  | 0.4 | 0.4 |  | 1 more run, 0.4 | 1.2 |
-| iwaku | sampler | 3.5 | 3.3 | 3.4 | 3.4 | 4 more runs, 12.5 | 26.1 |
-| iwaku | sequencer_cosim | 0.8 |  |  |  |  | 0.8 |
-| iwaku | settling |  | 0.9 | 0.9 |  |  | 1.8 |
-| iwaku | stress |  |  |  |  | 1 run, 20.3 | 20.3 |
-| iwaku | testmode | 28.2 | 25.9 | 29.1 | 28.5 |  | 111.7 |
-| iwaku | testmux | 1.1 | 1.1 | 1.1 | 1.1 |  | 4.4 |
-| iwaku | model (wall minutes, CPU not recorded) | 7.8 | 7.3 | 7.7 | 7.7 |  | about 20 CPU |
-| iwaku_sampler | sampler |  |  |  |  | 24 runs (5 seeds and 250 MHz at each corner) | 151.5 |
-| all | | | | | | | about 450 |
+| iwaku | phases | 3.7 | 3.2 | 3.7 | 3.5 |  | 14.1 |
+| iwaku | power | 6.6 |  |  |  |  | 6.6 |
+| iwaku | rocheck |  | 0.3 | 0.3 |  | 3 more runs (VCM 0.43 V), 0.9 | 1.5 |
+| iwaku | sampler | 3.6 | 3.5 | 3.5 | 3.2 | 4 more runs (250 MHz), 14.3 | 28.1 |
+| iwaku | sequencer_cosim | 0.4 |  |  |  |  | 0.4 |
+| iwaku | settling |  | 1.1 | 1.0 |  |  | 2.1 |
+| iwaku | stress |  |  |  |  | 1 run (ff_hot, VCM 0.43 V), 17.1 | 17.1 |
+| iwaku | testmode | 22.7 | 20.4 | 22.8 | 22.4 |  | 88.3 |
+| iwaku | testmux | 0.7 | 0.6 | 0.7 | 0.6 |  | 2.6 |
+| iwaku_sampler | sampler |  |  |  |  | 20 runs (5 seeds at each corner), 97.4 | 97.4 |
+| all | | | | | | | 405 |
 
-The runs add up to about 450 CPU minutes, 56 minutes of all 8 cores before any build, so no order of the runs fits 50 or 60 minutes. Under the full load a testmode run took 26 to 29 CPU minutes and 41 to 45 minutes of wall time; alone it takes about 22. The testmode deck runs the sequencer as event-driven gates, which halved its cost (doc/notes/sequencer_events_view.md); the channels deck with that view moved isolation by 0.20 dB at tt, so it keeps the kit cells. The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md), and a sampler run of the sampling configuration, with Magic's own netlist of every finger, takes about 5 CPU minutes alone.
+The runs add up to 405 CPU minutes, 51 minutes of all 8 cores before any build. The channels bench now reads nine frames, which doubled it, and the sampling configuration no longer runs the 250 MHz stretch row, which the main configuration judges. Under the full load a channels run took 39 to 44 minutes of wall time and a testmode run 30 to 32. The testmode deck runs the sequencer as event-driven gates (doc/notes/sequencer_events_view.md); the channels deck keeps the kit cells. The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md).
 
 ## Commands
 

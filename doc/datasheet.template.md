@@ -26,7 +26,7 @@ A test path (a thick-oxide analog mux and PMOS source followers on VDDH) is off 
 | OUT1QP, OUT1QN | out | VCM +- 0.2 V | channel 1, Q |
 | OUT2P, OUT2N | out | VCM +- 0.2 V | channel 2 (X2) |
 | VALID | out | 1.2 V | high while the outputs hold a frame |
-| TOUTP, TOUTN | out | about 2.6 V at tt | test buffer, off unless TEST_EN is high |
+| TOUTP, TOUTN | out | about 2.6 V at tt | test buffer, off unless TEST_EN is high, parked at VDDH when off |
 | VDD | supply | 1.2 V | core |
 | VDDH | supply | 3.3 V | test path |
 | VSS | supply | 0 V | ground |
@@ -39,7 +39,7 @@ The design is proven from 1.08 to 1.32 V on VDD, 2.97 to 3.63 V on VDDH and -40 
 
 {{corners_table}}
 
-The sampling rows are also run with a 250 MHz clock as a stretch goal.
+The sampling SFDR is also run with a 250 MHz clock as a stretch goal, on the whole-circuit configuration's sampler bench.
 
 ## Frame timing
 
@@ -99,6 +99,8 @@ Each centre gain is taken for equal real tones, fs/4 as |I + jQ| unscaled and fs
 ![Window response](plots/window_response.png)
 
 With ideal units the window suppresses its side-lobes by 59.6 dB beyond its first null at 0.2 fs (40 MHz). The test-mode curves are drawn from the coefficients that the tester procedure computed from each corner's transistor readings (see Test mode). {{model_text}}
+
+On the transistors the channels bench reads channel 0 at the two lobes that the model gives highest, 0.2138 and 0.4385 fs, each at two phases against a zero-input frame (row sidelobe_transistors above). That row is open: its figure moves by dBs between reltol 1e-2 and 1e-3, and the 50 ohm source adds a tracking lag that grows with each tap's weight (doc/notes/sidelobe_transistors.md).
 
 ## Channel responses
 

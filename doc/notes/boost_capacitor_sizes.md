@@ -48,3 +48,7 @@ P1 is the opposite case. Its 4.7 pF of line and capacitor is more than XLU bring
 (Kick time from XKU's gate at a tenth of VDD to 95 % of the lift.) The worst thin-oxide voltage is 1.620 V on the boost bench and 1.617 V on rocheck at ff_hot with VCM 0.43 V, both at the end of P2's or F1's window. XKU is now 80 um, because with 40 um P1's 3.5 pF and the 0.1 V of gate drive left at ss_cold with VCM at 0.43 V took 0.44 ns in an earlier cut. XKD is now 60 um, because at 20 um the bottom plate rose to 0.56 V while XLU charged the line through the capacitor, the line sensed itself high too early, and it started its kick 60 mV short of VDD once the plate came back down.
 
 The seven capacitors hold 8.75 pF in 5,810 um2, against 5.13 pF in 3,400 um2 before.
+
+## P1 on the drawn slices
+
+The table above was counted with the slices' P1 route at 125.5 fF each and with the sharing switches as schematic devices of several fingers. Branch 0 now carries P1 on a track beside its switch column (81.9 fF), the schematic slices are written as branch 0 is drawn, and the boost bench loads P1 and P2 with the four slices themselves. On that bench at tt the P1 line counts 966 fF (659 fF of slices, gates and wire, 216 fF of driver, 90 fF of route to the driver), so its capacitor is now 44.0 um (2.90 pF), three times the count. The boost bench then gives at least 0.197 V of overdrive (P1 at the end of its hold, and P2) at ss_cold and 0.189 V with VCM at 0.43 V, and 1.622 V on the worst device at ff_hot with VCM at 0.43 V (CI run of 2456b3d).

@@ -23,4 +23,4 @@ pfb_slice13 and pfb_slice2 are now written as branch 0 is drawn:
 
 Block runs at tt on these netlists (the model bench's AC and sampling runs, run by hand) give 1.063 fF of switch capacitance a unit on every top plate, 52.87 fF (A) and 53.49 fF (B) on every bus, and held shares of 0.99248 to 0.99282 of the tracked input. The model with those terms gives 59.7 dB with no mismatch and 0.005 % on I. A sine of 42.8 MHz tracked by every tap at once puts every tap's effective sampling instant within 1.4 ps of tap 6's, except taps 0 and 12 at 11 ps early (one unit each, under 0.01 unit of error).
 
-Branch 0's 5-unit rows (one each in taps 4 and 8) still weigh 0.3 % more than its 6-unit rows. Trimming them too gives the model another 0.8 dB, and is not done yet.
+Branch 0's 5-unit rows (one each in taps 4 and 8) still weigh 0.3 % more than its 6-unit rows. Before the switch terms were added, trimming them too moved the model from 58.6 to 59.4 dB; it is not done yet.

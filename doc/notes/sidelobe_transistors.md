@@ -13,7 +13,7 @@ The bench grew from four frames to nine, and a channels run at tt took 35 CPU mi
 
 ## What it found
 
-On the first run (tree of fc1c621) channel 0 read 48.2 dB at 0.2138 fs, which led to the branch-weight repairs of doc/notes/branch_junctions.md. After them, `signoff sim signoff/iwaku.toml channels` gave 55.36 dB at tt (the lobes 57.33 and 61.50 dB below the input, the centre gain 1.98 dB), 55.37 dB at ff_hot and 51.71 dB at ss_cold, where the 0.4385 fs lobe read 53.62 dB below the input. Isolation rose from 47.1 to 62.4 dB at tt and the gain spread fell to 0.018 dB.
+On the first run (tree of fc1c621) channel 0 read 48.2 dB at 0.2138 fs, which led to the branch-weight repairs of doc/notes/branch_junctions.md. After them, `signoff sim signoff/iwaku.toml channels` gave 55.36 dB at tt (the lobes 57.33 and 61.50 dB below the input, the centre gain 1.98 dB), 55.37 dB at ff_hot and 51.71 dB at ss_cold, where the 0.4385 fs lobe read 53.62 dB below the input. Isolation rose from 47.1 to 62.4 dB at tt and the gain spread fell to 0.018 dB. The CI run of 2456b3d, with the rebuilt test path, read 55.37, 55.07, 53.72 and 55.37 dB (tt, ss_hot, ss_cold, ff_hot).
 
 ## Open: the figure is not converged
 

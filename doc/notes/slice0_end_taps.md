@@ -36,4 +36,4 @@ The transistors add a fixed part that the wiring extraction does not hold: the e
 
 ## On the transistors
 
-The testmode bench at tt on the trimmed drawing (`signoff sim signoff/iwaku.toml testmode --corner tt`) reads tap 0 at 1.003 units and tap 12 at 1.017, against 1.046 to 1.063 before, with the coefficient error at 0.12 % and the predicted side-lobe at 56.4 dB. Tap 0 is within the 1 % of the project's own row end_taps, tap 12 is not. The two taps carry the same fixed parasitic within 0.01 fF and the model reads them both at 1.00, so what is left on tap 12 is not its weight. Tap 12 is the last tap sampled, and P1, which joins every top plate to its half bus, rises with phi2 of the same cycle. An overlap of tap 12's turn-off with P1's rise was the first suspect, but the phases bench at tt puts 0.84 ns between tap 12's gate line falling through 0.5 V and P1 rising through it. The cause is not found yet, and the row stays open.
+The testmode bench at tt on the trimmed drawing (`signoff sim signoff/iwaku.toml testmode --corner tt`) reads tap 0 at 1.003 units and tap 12 at 1.017, against 1.046 to 1.063 before, with the coefficient error at 0.12 % and the predicted side-lobe at 56.4 dB. Tap 0 is within the 1 % of the project's own row end_taps, tap 12 is not. In the CI run of 2456b3d tap 12 reads 1.017, 1.012, 1.011 and 1.026 units (tt, ss_hot, ss_cold, ff_hot) and tap 0 1.003, 0.994, 0.998 and 1.011. The two taps carry the same fixed parasitic within 0.01 fF and the model reads them both at 1.00, so what is left on tap 12 is not its weight. Tap 12 is the last tap sampled, and P1, which joins every top plate to its half bus, rises with phi2 of the same cycle. An overlap of tap 12's turn-off with P1's rise was the first suspect, but the phases bench at tt puts 0.84 ns between tap 12's gate line falling through 0.5 V and P1 rising through it. The cause is not found yet, and the row stays open.
