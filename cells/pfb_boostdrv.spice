@@ -44,7 +44,7 @@ XKA4 KX  DL  KY  VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XKA3 KY  ON  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XKB1 KG  KGB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
 XKB2 KG  KGB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-* 80 um: lifts the 3.4 pF of P1 by VCM in under 0.3 ns at ss_cold, where its gate drive is only about 0.1 V
+* 80 um: lifts P1's 2.9 pF by VCM in under 0.3 ns at ss_cold, where its gate drive is only about 0.1 V
 XKU KICK KG  VCM VSS sg13_lv_nmos w=80u l=0.13u ng=40
 * 60 um: holds the bottom plate near VSS while XLU charges the line and the boost capacitor through it
 XKD KICK KGB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
@@ -71,7 +71,7 @@ XLN4 LDN KG  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * LINE STAGE
 * 120 um: charges a line and its boost capacitor to VDD within the pulse up to about 2 pF together; P1's
-* 4.5 pF stops some 30 mV short at tt
+* 3.9 pF starts its kick about 50 mV short of VDD at tt
 XLU LINE PG  VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
 XLD LINE LDN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
 
