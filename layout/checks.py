@@ -5,6 +5,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from iwaku.model import mim_ratio, spice_number  # noqa: E402
+
 # METAL CONNECTIVITY
 # Metal only. Cont is used to find the Metal1 over a tap or a gate, never to join two pieces of metal,
 # so diffusion, poly and the substrate join nothing.
@@ -18,13 +22,11 @@ PIN_TEXT = 25
 FRONT = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
 # ROW WEIGHTS
-# cap_cmim at the typical corner: 1.5 fF/um2 of area and 0.04 fF/um of edge, 25.006 fF for 4.03 um
-MIM_AREA = 1.5
-MIM_EDGE = 0.04
+# cap_cmim at the typical corner, 25.006 fF for 4.03 um, as the window model counts it
+UNIT_FF = 1.5 * 4.03 ** 2 + 0.04 * 4 * 4.03
 LINES = re.compile(r"VSS|P1|P2|G[PN]\d+")
 INPUTS = ("VINP", "VINN")
 BUSES = re.compile(r"[AB][PN]")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class LayoutError(ValueError):
@@ -148,13 +150,6 @@ def vss_problems(path, cell=None, net="VSS", probes=(), taps=True, bottom_plates
 
 
 # EXTRACTED ROW WEIGHTS
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise LayoutError(f"not a number: {text}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
 @dataclass
 class Row:
     """One top-plate node of the extraction, capacitances in fF."""
@@ -193,7 +188,7 @@ def read_extraction(path):
                 pair = tuple(sorted(nodes[:2]))
                 wiring[pair] = wiring.get(pair, 0.0) + spice_number(nodes[2]) * 1e15
             elif kind == "X" and nodes[-1] == "cap_cmim" and len(nodes) == 3:
-                width, length = (spice_number(parameters[key]) * 1e6 for key in ("w", "l"))
+                width, length = (spice_number(parameters[key]) for key in ("w", "l"))
                 count = int(parameters.get("m", "1"))
                 plates.setdefault(nodes[0], []).append((nodes[1], width, length, count))
             elif kind == "X" and nodes[-1] == "sg13_lv_nmos" and len(nodes) == 5:
@@ -212,7 +207,7 @@ def read_extraction(path):
             if minus != "VSS":
                 raise LayoutError(f"{node}: a unit returns to {minus}, not VSS")
             row.units += count
-            row.mim += count * (MIM_AREA * width * length + 2 * MIM_EDGE * (width + length))
+            row.mim += count * UNIT_FF * mim_ratio((width, length))
     for drain, gate, source in switches:
         for node, other in ((drain, source), (source, drain)):
             if node in rows and other in INPUTS and gate != "VSS":

@@ -173,7 +173,7 @@ def test_heavy_end_tap_fails_and_a_trimmed_one_passes(tmp_path):
 def test_unread_extraction_fails(tmp_path):
     with pytest.raises(checks.LayoutError, match="unexpected element"):
         weights(tmp_path, extra="R0 t4 t0 100\n")
-    with pytest.raises(checks.LayoutError, match="not a number"):
+    with pytest.raises(checks.LayoutError, match="cannot read the number"):
         weights(tmp_path, stub="3.4x")
     with pytest.raises(checks.LayoutError, match="no such netlist"):
         checks.read_extraction(tmp_path / "none.spice")
