@@ -421,3 +421,9 @@ signoff/pending.
        drain and one source on every half, since an even finger count gives the drain
        less junction (pfb_fft).
      - testmode bench (rows coefficients, window_prediction); window bench.
+   * - 32
+     - The datasheet and README gave the noise bench's figures as the circuit's noise,
+       though that bench overstates it (row 16).
+     - moderate
+     - Both call the figures upper bounds and name review_16_noise_nodes.
+     - none: documents only.

@@ -48,7 +48,7 @@ Figures from the clean-clone run of commit 2456b3d (`bash .ci/run` with an empty
 | window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.4 | 56.3 | 55.8 | 56.1 | met |
 | first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 
-The centre gains at tt are -1.972 dB (DC), -1.977 dB (I), -1.978 dB (Q) and -1.990 dB (fs/2). With the O opening counted, the noise is 455 uVrms at ss_hot and 504 uVrms at ff_hot, the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. Its bench still reads each opening between two single nodes, which the design review found to overstate it (signoff/pending). The flow's slacks at 250 MHz are printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
+The centre gains at tt are -1.972 dB (DC), -1.977 dB (I), -1.978 dB (Q) and -1.990 dB (fs/2). With the O opening counted, the noise is 455 uVrms at ss_hot and 504 uVrms at ff_hot, an upper bound on the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. Its bench still reads each opening between two single nodes, which the design review found to overstate it (signoff/pending). The flow's slacks at 250 MHz are printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
 
 The side-lobe on the transistors is read at reltol 1e-2, and short decks at 1e-3 move the same lobe by 0.5 dB at tt and 3.4 dB at ss_cold, so those figures carry no digit that is settled (doc/notes/sidelobe_transistors.md). Tap 12 reads high in test mode while tap 0 is within 0.3 %, and the cause is not found yet (doc/notes/slice0_end_taps.md).
 

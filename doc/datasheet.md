@@ -190,7 +190,7 @@ The plot shows the spectrum of the held samples of tap 4's group, branch 0's lar
 
 ## Noise
 
-Output noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis and its devices are silent in transient. It counts every switch opening up to and including F2 and RO, and channel 1 counts I and Q together. The opening of O onto the 200 fF load is the ADC's own sampling, which the specification's row excludes. We give the figure with it too, as the noise that the ADC sees. The row is set at 125 C, so the noise bench runs at ss_hot and ff_hot only (schematic, pfb_slice0 extracted).
+Output noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis and its devices are silent in transient. It counts every switch opening up to and including F2 and RO, and channel 1 counts I and Q together. The opening of O onto the 200 fF load is the ADC's own sampling, which the specification's row excludes. We give the figure with it too, as an upper bound on the noise that the ADC sees. These figures are upper bounds. The bench reads each opening between two single row nodes and adds it with one sign on both sides, which overstates the noise (review_16_noise_nodes). The row is set at 125 C, so the noise bench runs at ss_hot and ff_hot only (schematic, pfb_slice0 extracted).
 
 | Noise (uVrms differential) | ss_hot | ff_hot |
 |---|---|---|
