@@ -265,9 +265,9 @@ These items stand open in signoff/pending. The release run (`make release`) ende
 
 | Item | State |
 |---|---|
-| `ci_budget` | CI is over the 300 CPU minutes and 40 minutes on 8 cores that it aims at: the clean-clone run of 167aa7d took 70 minutes and about 450 CPU minutes, and the channels bench now reads nine frames, 35 CPU minutes at tt. Three attempts are recorded in the README (Run times); the levers of the plan's Simulation cost section are not taken yet. Within the 120-minute limit |
-| `iwaku:spec:sidelobe_transistors` | channel 0's side-lobe on the transistors reads 55.36 dB at tt, 55.37 dB at ff_hot and 51.71 dB at ss_cold in dev runs (doc/notes/sidelobe_transistors.md), but the figure is not converged at the bench's reltol of 1e-2: the same lobe moves by 0.5 dB (tt) and 3.4 dB (ss_cold) at 1e-3 and by 12 dB between two decks at ss_cold. One attempt recorded (the branch-weight and bus repairs, from 48.2 dB); the 50 ohm source costs another 1.1 dB at 0.2138 fs |
-| `iwaku:spec:end_taps` | tap 12 reads 1.017 units in test mode at tt (tap 0 1.003), against 1 %; its weight is that of tap 0 within 0.01 fF and its cause is not found yet; P1's rise comes 0.84 ns after tap 12's gate has fallen (doc/notes/slice0_end_taps.md). One attempt recorded (the MIM trim, from 1.046 to 1.063 units) |
+| `ci_budget` | CI is over the 300 CPU minutes and 40 minutes on 8 cores that it aims at: the clean-clone run of 2456b3d took 4,118 s (69 minutes) and 405 CPU minutes of simulation (README, Run times), with the channels bench grown to nine frames (116 CPU minutes over four corners). The levers of the plan's Simulation cost section are not taken yet. Within the 120-minute limit |
+| `iwaku:spec:sidelobe_transistors` | channel 0's side-lobe on the transistors reads 55.37 / 55.07 / 53.72 / 55.37 dB (tt / ss_hot / ss_cold / ff_hot, CI run of 2456b3d), but the figure is not converged at the bench's reltol of 1e-2: in short decks the same lobe moves by 0.5 dB at tt and 3.4 dB at ss_cold at 1e-3, and at ss_cold two decks at 1e-2 read it 12 dB apart (doc/notes/sidelobe_transistors.md). One attempt recorded (the branch-weight and bus repairs, from 48.2 dB at tt); the 50 ohm source costs another 1.1 dB at 0.2138 fs |
+| `iwaku:spec:end_taps` | taps 0 and 12 against one unit in test mode: 1.73 / 1.22 / 1.14 / 2.59 % (tt / ss_hot / ss_cold / ff_hot, CI run of 2456b3d), the worst is tap 12 at every corner (1.011 to 1.026 units), tap 0 reads 0.994 to 1.011. Tap 12's weight is that of tap 0 within 0.01 fF and the cause is not found yet; P1's rise comes 0.84 ns after tap 12's gate has fallen (doc/notes/slice0_end_taps.md). One attempt recorded (the MIM trim, from 1.046 to 1.063 units) |
 | `review_16_noise_nodes` | noise read between single row nodes and added with one sign on both sides of an opening; not built yet |
 | `review_21_window_model` | the window bench runs without the switch terms, held shares and input coupling that the model bench measures; not built yet |
 | `review_22_model_against_transistors` | the model is not yet held to channel 0's side-lobe on the transistors (within 1 dB); not built yet |
