@@ -425,5 +425,5 @@ signoff/pending.
      - The datasheet and README gave the noise bench's figures as the circuit's noise,
        though that bench overstates it (row 16).
      - moderate
-     - Both call the figures upper bounds and name review_16_noise_nodes.
-     - none: documents only.
+     - Both call them upper bounds and name review_16_noise_nodes.
+     - open with row 16 (signoff/pending); no test reads document wording.
