@@ -43,7 +43,7 @@ VP2D p2l p2d 0
 * BOOST CAPACITORS
 * as in pfb_top
 XCBP1 p1l p1k cap_cmim w=44.0u l=44.0u
-XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
+XCBP2 p2l p2k cap_cmim w=24.5u l=24.5u
 
 * WIRE
 * pfb_top's routes from the slices to the drivers; the slices carry their own

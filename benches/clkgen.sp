@@ -64,12 +64,12 @@ XDF1 f1e phi1 f1l f1k vcm vdd 0 pfb_boostdrv
 XDP2 p2e phi2 p2l p2k vcm vdd 0 pfb_boostdrv
 XDF2 f2e phi2 f2l f2k vcm vdd 0 pfb_boostdrv
 XDO  f2e phi2 ol  ok  vcm vdd 0 pfb_boostdrv
-XCBR  rl  rk  cap_cmim w=25.0u l=25.0u
-XCBRO rol rok cap_cmim w=18.0u l=18.0u
-XCBF1 f1l f1k cap_cmim w=25.0u l=25.0u
-XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
-XCBF2 f2l f2k cap_cmim w=25.0u l=25.0u
-XCBO  ol  ok  cap_cmim w=19.0u l=19.0u
+XCBR  rl  rk  cap_cmim w=20.5u l=20.5u
+XCBRO rol rok cap_cmim w=15.0u l=15.0u
+XCBF1 f1l f1k cap_cmim w=20.5u l=20.5u
+XCBP2 p2l p2k cap_cmim w=24.5u l=24.5u
+XCBF2 f2l f2k cap_cmim w=20.5u l=20.5u
+XCBO  ol  ok  cap_cmim w=15.8u l=15.8u
 CLR  rl  0 180f
 CLRO rol 0 105f
 CLF1 f1l 0 276f

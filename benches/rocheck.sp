@@ -39,9 +39,9 @@ VF1D f1l f1d 0
 
 * BOOST CAPACITORS
 * as in pfb_top
-XCBRO rol rok cap_cmim w=18.0u l=18.0u
-XCBO ol ok cap_cmim w=19.0u l=19.0u
-XCBF1 f1l f1k cap_cmim w=25.0u l=25.0u
+XCBRO rol rok cap_cmim w=15.0u l=15.0u
+XCBO ol ok cap_cmim w=15.8u l=15.8u
+XCBF1 f1l f1k cap_cmim w=20.5u l=20.5u
 
 * WIRE
 * as in pfb_top
@@ -77,11 +77,11 @@ XF1 sigf f1g sigf 0 sg13_lv_nmos w=16u l=0.13u ng=8 m=8
 + i(vrod) i(vrog) i(vrow) i(vod) i(vog) i(vow) i(vf1d) i(vf1g) i(vf1w)
 + @n.xro.nsg13_lv_nmos[vth] @n.xo.nsg13_lv_nmos[vth] @n.xf1.nsg13_lv_nmos[vth]
 + v(xdro.onb) v(xdro.nx) v(xdro.on) v(xdro.dl1) v(xdro.dl2) v(xdro.dlb) v(xdro.dl) v(xdro.pub) v(xdro.px)
-+ v(xdro.pdb) v(xdro.pud) v(xdro.kgb) v(xdro.kx) v(xdro.ky) v(xdro.kg) v(xdro.pg) v(xdro.ldn) v(xdro.ldx) v(xdro.kz)
++ v(xdro.pdb) v(xdro.pud) v(xdro.kgb) v(xdro.kx) v(xdro.ky) v(xdro.kg) v(xdro.pg) v(xdro.ldn) v(xdro.ldx) v(xdro.kz) v(xdro.ons)
 + v(xdo.onb) v(xdo.nx) v(xdo.on) v(xdo.dl1) v(xdo.dl2) v(xdo.dlb) v(xdo.dl) v(xdo.pub) v(xdo.px)
-+ v(xdo.pdb) v(xdo.pud) v(xdo.kgb) v(xdo.kx) v(xdo.ky) v(xdo.kg) v(xdo.pg) v(xdo.ldn) v(xdo.ldx) v(xdo.kz)
++ v(xdo.pdb) v(xdo.pud) v(xdo.kgb) v(xdo.kx) v(xdo.ky) v(xdo.kg) v(xdo.pg) v(xdo.ldn) v(xdo.ldx) v(xdo.kz) v(xdo.ons)
 + v(xdf1.onb) v(xdf1.nx) v(xdf1.on) v(xdf1.dl1) v(xdf1.dl2) v(xdf1.dlb) v(xdf1.dl) v(xdf1.pub) v(xdf1.px)
-+ v(xdf1.pdb) v(xdf1.pud) v(xdf1.kgb) v(xdf1.kx) v(xdf1.ky) v(xdf1.kg) v(xdf1.pg) v(xdf1.ldn) v(xdf1.ldx) v(xdf1.kz)
++ v(xdf1.pdb) v(xdf1.pud) v(xdf1.kgb) v(xdf1.kx) v(xdf1.ky) v(xdf1.kg) v(xdf1.pg) v(xdf1.ldn) v(xdf1.ldx) v(xdf1.kz) v(xdf1.ons)
 
 .control
 set num_threads=1

@@ -29,8 +29,8 @@ XDP1 p1e vdd p1l p1k vcm vdd 0 pfb_boostdrv
 XDF1 f1e phi1 f1l f1k vcm vdd 0 pfb_boostdrv
 XDP2 p2e vdd p2l p2k vcm vdd 0 pfb_boostdrv
 XCBP1 p1l p1k cap_cmim w=44.0u l=44.0u
-XCBF1 f1l f1k cap_cmim w=25.0u l=25.0u
-XCBP2 p2l p2k cap_cmim w=30.0u l=30.0u
+XCBF1 f1l f1k cap_cmim w=20.5u l=20.5u
+XCBP2 p2l p2k cap_cmim w=24.5u l=24.5u
 CWP1L p1l 0 90f
 CWF1L f1l 0 40f
 CWP2L p2l 0 90f

@@ -112,39 +112,39 @@ CTN toutn 0 5p
 + v(xdut.xclk.a2) v(xdut.xclk.a2m) v(xdut.xclk.cb) v(xdut.xclk.ct) v(xdut.xclk.d1) v(xdut.xclk.d2) v(xdut.xclk.f1) v(xdut.xclk.f2)
 + v(xdut.xclk.p1a) v(xdut.xclk.p1b) v(xdut.xclk.p1c) v(xdut.xclk.p2a) v(xdut.xclk.p2b) v(xdut.xclk.p2c) v(xdut.xclk.x1) v(xdut.xclk.x2)
 + v(xdut.xdf1.dl) v(xdut.xdf1.dl1) v(xdut.xdf1.dl2) v(xdut.xdf1.dlb) v(xdut.xdf1.kg) v(xdut.xdf1.kgb) v(xdut.xdf1.kx) v(xdut.xdf1.ky)
-+ v(xdut.xdf1.kz) v(xdut.xdf1.ldn) v(xdut.xdf1.ldx) v(xdut.xdf1.nx) v(xdut.xdf1.on) v(xdut.xdf1.onb) v(xdut.xdf1.pdb) v(xdut.xdf1.pg)
-+ v(xdut.xdf1.pub) v(xdut.xdf1.pud) v(xdut.xdf1.px) v(xdut.xdf2.dl) v(xdut.xdf2.dl1) v(xdut.xdf2.dl2) v(xdut.xdf2.dlb) v(xdut.xdf2.kg)
-+ v(xdut.xdf2.kgb) v(xdut.xdf2.kx) v(xdut.xdf2.ky) v(xdut.xdf2.kz) v(xdut.xdf2.ldn) v(xdut.xdf2.ldx) v(xdut.xdf2.nx) v(xdut.xdf2.on)
-+ v(xdut.xdf2.onb) v(xdut.xdf2.pdb) v(xdut.xdf2.pg) v(xdut.xdf2.pub) v(xdut.xdf2.pud) v(xdut.xdf2.px) v(xdut.xdo.dl) v(xdut.xdo.dl1)
-+ v(xdut.xdo.dl2) v(xdut.xdo.dlb) v(xdut.xdo.kg) v(xdut.xdo.kgb) v(xdut.xdo.kx) v(xdut.xdo.ky) v(xdut.xdo.kz) v(xdut.xdo.ldn)
-+ v(xdut.xdo.ldx) v(xdut.xdo.nx) v(xdut.xdo.on) v(xdut.xdo.onb) v(xdut.xdo.pdb) v(xdut.xdo.pg) v(xdut.xdo.pub) v(xdut.xdo.pud)
-+ v(xdut.xdo.px) v(xdut.xdp1.dl) v(xdut.xdp1.dl1) v(xdut.xdp1.dl2) v(xdut.xdp1.dlb) v(xdut.xdp1.kg) v(xdut.xdp1.kgb) v(xdut.xdp1.kx)
-+ v(xdut.xdp1.ky) v(xdut.xdp1.kz) v(xdut.xdp1.ldn) v(xdut.xdp1.ldx) v(xdut.xdp1.nx) v(xdut.xdp1.on) v(xdut.xdp1.onb) v(xdut.xdp1.pdb)
-+ v(xdut.xdp1.pg) v(xdut.xdp1.pub) v(xdut.xdp1.pud) v(xdut.xdp1.px) v(xdut.xdp2.dl) v(xdut.xdp2.dl1) v(xdut.xdp2.dl2) v(xdut.xdp2.dlb)
-+ v(xdut.xdp2.kg) v(xdut.xdp2.kgb) v(xdut.xdp2.kx) v(xdut.xdp2.ky) v(xdut.xdp2.kz) v(xdut.xdp2.ldn) v(xdut.xdp2.ldx) v(xdut.xdp2.nx)
-+ v(xdut.xdp2.on) v(xdut.xdp2.onb) v(xdut.xdp2.pdb) v(xdut.xdp2.pg) v(xdut.xdp2.pub) v(xdut.xdp2.pud) v(xdut.xdp2.px) v(xdut.xdr.dl)
-+ v(xdut.xdr.dl1) v(xdut.xdr.dl2) v(xdut.xdr.dlb) v(xdut.xdr.kg) v(xdut.xdr.kgb) v(xdut.xdr.kx) v(xdut.xdr.ky) v(xdut.xdr.kz)
-+ v(xdut.xdr.ldn) v(xdut.xdr.ldx) v(xdut.xdr.nx) v(xdut.xdr.on) v(xdut.xdr.onb) v(xdut.xdr.pdb) v(xdut.xdr.pg) v(xdut.xdr.pub)
-+ v(xdut.xdr.pud) v(xdut.xdr.px) v(xdut.xdro.dl) v(xdut.xdro.dl1) v(xdut.xdro.dl2) v(xdut.xdro.dlb) v(xdut.xdro.kg) v(xdut.xdro.kgb)
-+ v(xdut.xdro.kx) v(xdut.xdro.ky) v(xdut.xdro.kz) v(xdut.xdro.ldn) v(xdut.xdro.ldx) v(xdut.xdro.nx) v(xdut.xdro.on) v(xdut.xdro.onb)
-+ v(xdut.xdro.pdb) v(xdut.xdro.pg) v(xdut.xdro.pub) v(xdut.xdro.pud) v(xdut.xdro.px) v(xdut.xs0.net_22_1_21_68) v(xdut.xs0.net_22_1_39_08) v(xdut.xs0.net_22_1_47_78)
-+ v(xdut.xs0.net_22_1_56_48) v(xdut.xs0.net_22_1_65_18) v(xdut.xs0.net_22_1_73_88) v(xdut.xs0.net_22_1_91_28) v(xdut.xs0.net_22_1_99_98) v(xdut.xs0.net_n25_1_21_68) v(xdut.xs0.net_n25_1_39_08) v(xdut.xs0.net_n25_1_47_78)
-+ v(xdut.xs0.net_n25_1_56_48) v(xdut.xs0.net_n25_1_65_18) v(xdut.xs0.net_n25_1_73_88) v(xdut.xs0.net_n25_1_91_28) v(xdut.xs0.net_n25_1_99_98) v(xdut.xs0.t0an) v(xdut.xs0.t0ap) v(xdut.xs0.t12bn)
-+ v(xdut.xs0.t12bp) v(xdut.xs0.t4an) v(xdut.xs0.t4ap) v(xdut.xs0.t8bn) v(xdut.xs0.t8bp) v(xdut.xs1.t1an) v(xdut.xs1.t1ap) v(xdut.xs1.t5an)
-+ v(xdut.xs1.t5ap) v(xdut.xs1.t5bn) v(xdut.xs1.t5bp) v(xdut.xs1.t9bn) v(xdut.xs1.t9bp) v(xdut.xs2.t10bn) v(xdut.xs2.t10bp) v(xdut.xs2.t2an)
-+ v(xdut.xs2.t2ap) v(xdut.xs2.t6an) v(xdut.xs2.t6ap) v(xdut.xs2.t6bn) v(xdut.xs2.t6bp) v(xdut.xs3.t1an) v(xdut.xs3.t1ap) v(xdut.xs3.t5an)
-+ v(xdut.xs3.t5ap) v(xdut.xs3.t5bn) v(xdut.xs3.t5bp) v(xdut.xs3.t9bn) v(xdut.xs3.t9bp) v(xdut.xtb.dmn) v(xdut.xtb.dmp) v(xdut.xtb.dn)
-+ v(xdut.xtb.dp) v(xdut.xtb.dsn) v(xdut.xtb.dsp) v(xdut.xtb.ref) v(xdut.xtb.rm) v(xdut.xtb.rs) v(xdut.xtb.rx) v(xdut.xtb.sn)
-+ v(xdut.xtb.sp) v(xdut.xtm.ch0b) v(xdut.xtm.ch1b) v(xdut.xtm.en1) v(xdut.xtm.en2) v(xdut.xtm.enl) v(xdut.xtm.ens) v(xdut.xtm.gh0)
-+ v(xdut.xtm.gh0b) v(xdut.xtm.gh1) v(xdut.xtm.gh1b) v(xdut.xtm.gh2) v(xdut.xtm.gh2b) v(xdut.xtm.gh3) v(xdut.xtm.gh3b) v(xdut.xtm.sl0)
-+ v(xdut.xtm.sl1) v(xdut.xtm.sl2) v(xdut.xtm.sl3) v(xdut.xtm.sn0) v(xdut.xtm.sn1) v(xdut.xtm.sn2) v(xdut.xtm.sn3) v(xdut.xtm.tend)
-+ v(xdut.xtm.xls0.g) v(xdut.xtm.xls0.q) v(xdut.xtm.xls0.qb) v(xdut.xtm.xls0.x1) v(xdut.xtm.xls0.xr) v(xdut.xtm.xls1.g) v(xdut.xtm.xls1.q) v(xdut.xtm.xls1.qb)
-+ v(xdut.xtm.xls1.x1) v(xdut.xtm.xls1.xr) v(xdut.xtm.xls2.g) v(xdut.xtm.xls2.q) v(xdut.xtm.xls2.qb) v(xdut.xtm.xls2.x1) v(xdut.xtm.xls2.xr) v(xdut.xtm.xls3.g)
-+ v(xdut.xtm.xls3.q) v(xdut.xtm.xls3.qb) v(xdut.xtm.xls3.x1) v(xdut.xtm.xls3.xr) v(xdut.xtm.xlse.g) v(xdut.xtm.xlse.q) v(xdut.xtm.xlse.qb) v(xdut.xtm.xlse.x1)
-+ v(xdut.xtm.xlse.xr) v(xdut.xtm.xsel0.n1) v(xdut.xtm.xsel0.n2) v(xdut.xtm.xsel1.n1) v(xdut.xtm.xsel1.n2) v(xdut.xtm.xsel2.n1) v(xdut.xtm.xsel2.n2) v(xdut.xtm.xsel3.n1)
-+ v(xdut.xtm.xsel3.n2) v(xdut.z0an) v(xdut.z0ap) v(xdut.z0bn) v(xdut.z0bp) v(xdut.z1an) v(xdut.z1ap) v(xdut.z1bn)
-+ v(xdut.z1bp) v(xdut.z2an) v(xdut.z2ap) v(xdut.z2bn) v(xdut.z2bp) v(xdut.z3an) v(xdut.z3ap) v(xdut.z3bn)
-+ v(xdut.z3bp)
++ v(xdut.xdf1.kz) v(xdut.xdf1.ldn) v(xdut.xdf1.ldx) v(xdut.xdf1.nx) v(xdut.xdf1.on) v(xdut.xdf1.onb) v(xdut.xdf1.ons) v(xdut.xdf1.pdb)
++ v(xdut.xdf1.pg) v(xdut.xdf1.pub) v(xdut.xdf1.pud) v(xdut.xdf1.px) v(xdut.xdf2.dl) v(xdut.xdf2.dl1) v(xdut.xdf2.dl2) v(xdut.xdf2.dlb)
++ v(xdut.xdf2.kg) v(xdut.xdf2.kgb) v(xdut.xdf2.kx) v(xdut.xdf2.ky) v(xdut.xdf2.kz) v(xdut.xdf2.ldn) v(xdut.xdf2.ldx) v(xdut.xdf2.nx)
++ v(xdut.xdf2.on) v(xdut.xdf2.onb) v(xdut.xdf2.ons) v(xdut.xdf2.pdb) v(xdut.xdf2.pg) v(xdut.xdf2.pub) v(xdut.xdf2.pud) v(xdut.xdf2.px)
++ v(xdut.xdo.dl) v(xdut.xdo.dl1) v(xdut.xdo.dl2) v(xdut.xdo.dlb) v(xdut.xdo.kg) v(xdut.xdo.kgb) v(xdut.xdo.kx) v(xdut.xdo.ky)
++ v(xdut.xdo.kz) v(xdut.xdo.ldn) v(xdut.xdo.ldx) v(xdut.xdo.nx) v(xdut.xdo.on) v(xdut.xdo.onb) v(xdut.xdo.ons) v(xdut.xdo.pdb)
++ v(xdut.xdo.pg) v(xdut.xdo.pub) v(xdut.xdo.pud) v(xdut.xdo.px) v(xdut.xdp1.dl) v(xdut.xdp1.dl1) v(xdut.xdp1.dl2) v(xdut.xdp1.dlb)
++ v(xdut.xdp1.kg) v(xdut.xdp1.kgb) v(xdut.xdp1.kx) v(xdut.xdp1.ky) v(xdut.xdp1.kz) v(xdut.xdp1.ldn) v(xdut.xdp1.ldx) v(xdut.xdp1.nx)
++ v(xdut.xdp1.on) v(xdut.xdp1.onb) v(xdut.xdp1.ons) v(xdut.xdp1.pdb) v(xdut.xdp1.pg) v(xdut.xdp1.pub) v(xdut.xdp1.pud) v(xdut.xdp1.px)
++ v(xdut.xdp2.dl) v(xdut.xdp2.dl1) v(xdut.xdp2.dl2) v(xdut.xdp2.dlb) v(xdut.xdp2.kg) v(xdut.xdp2.kgb) v(xdut.xdp2.kx) v(xdut.xdp2.ky)
++ v(xdut.xdp2.kz) v(xdut.xdp2.ldn) v(xdut.xdp2.ldx) v(xdut.xdp2.nx) v(xdut.xdp2.on) v(xdut.xdp2.onb) v(xdut.xdp2.ons) v(xdut.xdp2.pdb)
++ v(xdut.xdp2.pg) v(xdut.xdp2.pub) v(xdut.xdp2.pud) v(xdut.xdp2.px) v(xdut.xdr.dl) v(xdut.xdr.dl1) v(xdut.xdr.dl2) v(xdut.xdr.dlb)
++ v(xdut.xdr.kg) v(xdut.xdr.kgb) v(xdut.xdr.kx) v(xdut.xdr.ky) v(xdut.xdr.kz) v(xdut.xdr.ldn) v(xdut.xdr.ldx) v(xdut.xdr.nx)
++ v(xdut.xdr.on) v(xdut.xdr.onb) v(xdut.xdr.ons) v(xdut.xdr.pdb) v(xdut.xdr.pg) v(xdut.xdr.pub) v(xdut.xdr.pud) v(xdut.xdr.px)
++ v(xdut.xdro.dl) v(xdut.xdro.dl1) v(xdut.xdro.dl2) v(xdut.xdro.dlb) v(xdut.xdro.kg) v(xdut.xdro.kgb) v(xdut.xdro.kx) v(xdut.xdro.ky)
++ v(xdut.xdro.kz) v(xdut.xdro.ldn) v(xdut.xdro.ldx) v(xdut.xdro.nx) v(xdut.xdro.on) v(xdut.xdro.onb) v(xdut.xdro.ons) v(xdut.xdro.pdb)
++ v(xdut.xdro.pg) v(xdut.xdro.pub) v(xdut.xdro.pud) v(xdut.xdro.px) v(xdut.xs0.net_22_1_21_68) v(xdut.xs0.net_22_1_39_08) v(xdut.xs0.net_22_1_47_78) v(xdut.xs0.net_22_1_56_48)
++ v(xdut.xs0.net_22_1_65_18) v(xdut.xs0.net_22_1_73_88) v(xdut.xs0.net_22_1_91_28) v(xdut.xs0.net_22_1_99_98) v(xdut.xs0.net_n25_1_21_68) v(xdut.xs0.net_n25_1_39_08) v(xdut.xs0.net_n25_1_47_78) v(xdut.xs0.net_n25_1_56_48)
++ v(xdut.xs0.net_n25_1_65_18) v(xdut.xs0.net_n25_1_73_88) v(xdut.xs0.net_n25_1_91_28) v(xdut.xs0.net_n25_1_99_98) v(xdut.xs0.t0an) v(xdut.xs0.t0ap) v(xdut.xs0.t12bn) v(xdut.xs0.t12bp)
++ v(xdut.xs0.t4an) v(xdut.xs0.t4ap) v(xdut.xs0.t8bn) v(xdut.xs0.t8bp) v(xdut.xs1.t1an) v(xdut.xs1.t1ap) v(xdut.xs1.t5an) v(xdut.xs1.t5ap)
++ v(xdut.xs1.t5bn) v(xdut.xs1.t5bp) v(xdut.xs1.t9bn) v(xdut.xs1.t9bp) v(xdut.xs2.t10bn) v(xdut.xs2.t10bp) v(xdut.xs2.t2an) v(xdut.xs2.t2ap)
++ v(xdut.xs2.t6an) v(xdut.xs2.t6ap) v(xdut.xs2.t6bn) v(xdut.xs2.t6bp) v(xdut.xs3.t1an) v(xdut.xs3.t1ap) v(xdut.xs3.t5an) v(xdut.xs3.t5ap)
++ v(xdut.xs3.t5bn) v(xdut.xs3.t5bp) v(xdut.xs3.t9bn) v(xdut.xs3.t9bp) v(xdut.xtb.dmn) v(xdut.xtb.dmp) v(xdut.xtb.dn) v(xdut.xtb.dp)
++ v(xdut.xtb.dsn) v(xdut.xtb.dsp) v(xdut.xtb.ref) v(xdut.xtb.rm) v(xdut.xtb.rs) v(xdut.xtb.rx) v(xdut.xtb.sn) v(xdut.xtb.sp)
++ v(xdut.xtm.ch0b) v(xdut.xtm.ch1b) v(xdut.xtm.en1) v(xdut.xtm.en2) v(xdut.xtm.enl) v(xdut.xtm.ens) v(xdut.xtm.gh0) v(xdut.xtm.gh0b)
++ v(xdut.xtm.gh1) v(xdut.xtm.gh1b) v(xdut.xtm.gh2) v(xdut.xtm.gh2b) v(xdut.xtm.gh3) v(xdut.xtm.gh3b) v(xdut.xtm.sl0) v(xdut.xtm.sl1)
++ v(xdut.xtm.sl2) v(xdut.xtm.sl3) v(xdut.xtm.sn0) v(xdut.xtm.sn1) v(xdut.xtm.sn2) v(xdut.xtm.sn3) v(xdut.xtm.tend) v(xdut.xtm.xls0.g)
++ v(xdut.xtm.xls0.q) v(xdut.xtm.xls0.qb) v(xdut.xtm.xls0.x1) v(xdut.xtm.xls0.xr) v(xdut.xtm.xls1.g) v(xdut.xtm.xls1.q) v(xdut.xtm.xls1.qb) v(xdut.xtm.xls1.x1)
++ v(xdut.xtm.xls1.xr) v(xdut.xtm.xls2.g) v(xdut.xtm.xls2.q) v(xdut.xtm.xls2.qb) v(xdut.xtm.xls2.x1) v(xdut.xtm.xls2.xr) v(xdut.xtm.xls3.g) v(xdut.xtm.xls3.q)
++ v(xdut.xtm.xls3.qb) v(xdut.xtm.xls3.x1) v(xdut.xtm.xls3.xr) v(xdut.xtm.xlse.g) v(xdut.xtm.xlse.q) v(xdut.xtm.xlse.qb) v(xdut.xtm.xlse.x1) v(xdut.xtm.xlse.xr)
++ v(xdut.xtm.xsel0.n1) v(xdut.xtm.xsel0.n2) v(xdut.xtm.xsel1.n1) v(xdut.xtm.xsel1.n2) v(xdut.xtm.xsel2.n1) v(xdut.xtm.xsel2.n2) v(xdut.xtm.xsel3.n1) v(xdut.xtm.xsel3.n2)
++ v(xdut.z0an) v(xdut.z0ap) v(xdut.z0bn) v(xdut.z0bp) v(xdut.z1an) v(xdut.z1ap) v(xdut.z1bn) v(xdut.z1bp)
++ v(xdut.z2an) v(xdut.z2ap) v(xdut.z2bn) v(xdut.z2bp) v(xdut.z3an) v(xdut.z3ap) v(xdut.z3bn) v(xdut.z3bp)
 
 .control
 set num_threads=1

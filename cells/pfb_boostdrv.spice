@@ -34,14 +34,20 @@ XPD3 PUD PDB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPD4 PUD PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * KICK STAGE
-* KG = AND(ON, DL, PUD). ON sits at the foot of the stack, so that its falling edge at the end of the window
-* does not couple into KGB, whose undershoot would add to the line's stress on XLF and XLT.
+* KG = AND(ON, DL, PUD). The foot of the stack takes ONS, a copy of ON from its own inverter: with ON
+* itself there, its falling edge dumped XKA3's channel and overlap charge onto KY, KX and KGB while DL and
+* PUD still held them together, and KGB dipped 27 mV below VSS under a kicked line (1.678 V on XLF at
+* slow devices, 1.32 V and -40 C; doc/notes/kick_level_crossed_corners.md). ONS falls about 20 ps after
+* ON, so XKA1 is already pulling KGB up when XKA3 lets go, and KGB dips 8 mV there.
+* 2 um: with 1 um the phases bench's gap between lines that must not overlap fell from 19 to 3 ps at ff_hot
+XOS1 ONS ONB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XOS2 ONS ONB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XKA1 KGB ON  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XKA2 KGB DL  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XKA5 KGB PUD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XKA6 KGB PUD KX  VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XKA4 KX  DL  KY  VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XKA3 KY  ON  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XKA3 KY  ONS VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XKB1 KG  KGB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
 XKB2 KG  KGB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * 80 um: lifts P1's 2.9 pF by VCM in under 0.3 ns at ss_cold, where its gate drive is only about 0.1 V

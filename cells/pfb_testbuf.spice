@@ -11,7 +11,11 @@ XPR REF REF VDDH VDDH sg13_hv_pmos w=10u l=1u ng=2
 XNC RX REF RM VSS sg13_hv_nmos w=2u l=0.45u
 XNE RM ENH RS VSS sg13_hv_nmos w=2u l=0.45u
 XRS RS VSS VSS rppd w=0.5u l=1.5u
-XPO REF ENH TOUTP VDDH sg13_hv_pmos w=1u l=0.45u
+* Off-state park of REF. 8 um: once the buffer is off, the cascode midpoints RM, DMP and DMN creep up (about
+* 0.8 V/us 30 ns later) and push about 8 nA into REF through the cascodes' gates. Through 1 um REF sat 16 uV
+* above VDDH at ff and -40 C, so that XPO saw 1 uV more than VDDH; through 8 um it sits 0.6 uV above
+* (doc/notes/testbuf_ref_park.md)
+XPO REF ENH TOUTP VDDH sg13_hv_pmos w=8u l=0.45u ng=2
 
 * INPUT FOLLOWERS
 * The selected output floats once O opens, and a follower's gate-source capacitance would carry the

@@ -58,22 +58,23 @@ XDF2 F2E PHI2 F2L F2K VCM VDD VSS pfb_boostdrv
 XDO F2E PHI2 OL OK VCM VDD VSS pfb_boostdrv
 
 * BOOST CAPACITORS
-* Three times the line counted at tt (switch gates, driver and wire). Where the pull-up's turn-off already
-* lifts the line before the kick, the capacitor is trimmed to a kick of 0.75 VCM at tt.
+* P1 is three times its line counted at tt (switch gates, driver and wire). The others are trimmed so that
+* the kicked level sits midway between 0.15 V of overdrive at ss_cold and the 1.65 V thin-oxide limit at
+* slow devices, 1.32 V and -40 C, both with VCM at 0.43 V (doc/notes/kick_level_crossed_corners.md)
 * 128 um of reset switch, as F1
-XCBR RL RK cap_cmim w=25.0u l=25.0u
+XCBR RL RK cap_cmim w=20.5u l=20.5u
 * 240 um of sharing switch, its wire and the driver: three times the 966 fF that the boost bench counts at tt
 XCBP1 P1L P1K cap_cmim w=44.0u l=44.0u
 * 16 um of output reset
-XCBRO ROL ROK cap_cmim w=18.0u l=18.0u
+XCBRO ROL ROK cap_cmim w=15.0u l=15.0u
 * 160 um of half bridge and about 130 fF of wire
-XCBP2 P2L P2K cap_cmim w=30.0u l=30.0u
+XCBP2 P2L P2K cap_cmim w=24.5u l=24.5u
 * 128 um of stage-1 switch
-XCBF1 F1L F1K cap_cmim w=25.0u l=25.0u
+XCBF1 F1L F1K cap_cmim w=20.5u l=20.5u
 * 128 um of stage-2 switch, as F1
-XCBF2 F2L F2K cap_cmim w=25.0u l=25.0u
+XCBF2 F2L F2K cap_cmim w=20.5u l=20.5u
 * 32 um of output switch
-XCBO OL OK cap_cmim w=19.0u l=19.0u
+XCBO OL OK cap_cmim w=15.8u l=15.8u
 
 * TEST PATH
 XTM OUT0P OUT0N OUT1IP OUT1IN OUT1QP OUT1QN OUT2P OUT2N MUXP MUXN
