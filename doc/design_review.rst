@@ -395,8 +395,10 @@ signoff/pending.
      - The crossed-corner configuration sits in signoff/ although CI does not run it,
        and its results predate the current wire estimates.
      - moderate
-     - Not built yet: it moves out of signoff/ and is rerun on the tree it describes.
-     - open (signoff/pending, review_28_crossed_configuration).
+     - It stays in signoff/, where the project keeps its configurations, and its first
+       lines say that CI does not run it. It now runs the shortest bench of every block,
+       and doc/crossed_corners.md gives the run of the tree it describes.
+     - `make crossed` (signoff/iwaku_crossed.toml), outside CI; doc/crossed_corners.md.
    * - 29
      - Isolation subtracted the first frame after power-up, whose 0.23 to 0.28 mV came
        from frame 1's stimulus ramping up during frame 0's opening of O.
@@ -427,3 +429,40 @@ signoff/pending.
      - moderate
      - Both call them upper bounds and name review_16_noise_nodes.
      - open with row 16 (signoff/pending); no test reads document wording.
+
+Crossed-corner run
+------------------
+
+The shortest bench of each block was run at the crossings that the specification's ranges
+allow (doc/crossed_corners.md). These rows are the two cells that failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - At 1.32 V and -40 C the kicked lines put 1.6785 V on a line-driver device, over
+       the 1.65 V thin-oxide limit. The locked corners pair the high supply with 125 C
+       only, where the same device saw 1.622 V.
+     - serious
+     - The kick stage's foot takes a copy of ON that falls 20 ps after it, which cuts
+       KGB's undershoot from 27 to 8 mV. The boost capacitors of P2, R, F1, F2, O and RO are trimmed to about
+       0.66 VCM at tt, midway between the overdrive and stress rows
+       (doc/notes/kick_level_crossed_corners.md).
+     - boost and rocheck benches at the crossed corners (rows driver_*_crossed,
+       small_lines_*_crossed, overdrive_*_crossed) and at the locked corners (rows as
+       for row 15).
+   * - 34
+     - The test buffer's REF sat 16 uV above VDDH once the buffer was off, so XPO saw
+       3.630001 V at fast devices, 3.63 V VDDH and -40 C.
+     - minor
+     - XPO is 8 um, so the current that the creeping cascode midpoints push into REF
+       leaves it 0.6 uV above VDDH (doc/notes/testbuf_ref_park.md). The residue is
+       smaller but still there.
+     - testmux bench at ff_hot (row testmux_thick_oxide) and at the crossed corners
+       (row testmux_thick_oxide_crossed).

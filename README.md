@@ -61,7 +61,7 @@ The project's own rows (CI run, every one met but the two above): clock gap 0.33
 | pfb_clkgen | two-phase non-overlapping clock: PHI1 while CLK is high, PHI2 while CLK is low |
 | pfb_sequencer | frame counter, phase enables and test-select latch (RTL, rtl/pfb_sequencer.sv) |
 | pfb_bootstrap | bootstrapped gate of one tap's sampling switches, one a tap and side (drawn) |
-| pfb_boostdrv | kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through a boost capacitor placed in pfb_top (three times the counted line for P1, a kick of 0.75 VCM at tt for the others) |
+| pfb_boostdrv | kicked line driver: LINE goes to VDD while EN and WIN are high, then KICK lifts it through a boost capacitor placed in pfb_top (three times the counted line for P1, a kick of about 0.66 VCM at tt for the others) |
 | pfb_slice0 | branch 0, taps 0, 4, 8 and 12 (1, 29, 29 and 1 units), both sides, with a cross-coupled off finger beside every sampling finger (drawn) |
 | pfb_slice13 | branch 1, taps 1, 5 and 9 (4, 37 and 19 units); branch 3 is the same cell reversed in time (taps 11, 7 and 3) with its halves swapped |
 | pfb_slice2 | branch 2, taps 2, 6 and 10 (10, 40 and 10 units) |
@@ -88,6 +88,7 @@ The project's own rows (CI run, every one met but the two above): clock gap 0.33
 - Every half bus carries the same junctions: dummy output junctions on the four halves without an output switch, and stages 1 and 2 put one drain and one source on every half (doc/notes/bus_junction_balance.md).
 - The clock generator's gap is an rppd and gate-capacitance RC, and its PHI2 buffer is scaled to the lighter PHI2 load (doc/notes/clkgen_gap_loads.md).
 - The kicked line drivers keep their pull-up's well on VDD, and its gate follows the line while the line is kicked, which stopped P1 drooping over its 15 ns hold (doc/notes/pullup_gate_follows_line.md, doc/notes/kick_release_order.md). The boost capacitors are sized to lines that carry branch 0's extracted wiring, counted by the boost and rocheck benches, which load each line as the whole circuit does (doc/notes/boost_capacitor_sizes.md). Every overdrive row also runs with VCM at 0.43 V.
+- The kicked lines other than P1 lift by about 0.66 VCM at tt, not the plan's 0.75 VCM. At 1.32 V and -40 C, a crossing that the locked corners leave out, a kick of 0.74 VCM put 1.6785 V on a driver device. The capacitors now sit midway between the overdrive and thin-oxide rows, and the kick stage's foot takes a copy of ON that falls 20 ps after it, which cuts a 27 mV undershoot under the kicked line to 8 mV (doc/notes/kick_level_crossed_corners.md). The test buffer's off-state park of REF is 8 um wide, so that REF no longer sits 16 uV above VDDH (doc/notes/testbuf_ref_park.md).
 - The test-mux level shifters pull up through a PMOS mirror, every thick-oxide device sits under a cascode, and the test buffer parks its off-state nodes at VDDH together, so no thick-oxide device sees more than VDDH (doc/notes/testmux_thick_oxide_vddh.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
 - The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).
@@ -132,7 +133,7 @@ The tests, as CI runs them (build from source, draw and extract the layouts, pyt
 
     make test
 
-`make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md), outside CI. `make release` runs `signoff run --release` on each configuration. Its run on the sampling configuration (signoff/iwaku_sampler.toml, tree of eb3f2eb) ended SIGNOFF PASS in 20 minutes on 8 cores; the main configuration's release run, about 70 minutes, has not been made yet. `python3 doc/datasheet.py BUILD --run NAME` regenerates doc/datasheet.md and its plots from a run's build folder.
+`make crossed` runs the shortest bench of each block at the crossed corners (doc/crossed_corners.md), outside CI. Its run on the cells of fe2e0c4 ended SIGNOFF PASS, and its spec check took 489 s on six slots. `make release` runs `signoff run --release` on each configuration. Its run on the sampling configuration (signoff/iwaku_sampler.toml, tree of eb3f2eb) ended SIGNOFF PASS in 20 minutes on 8 cores; the main configuration's release run, about 70 minutes, has not been made yet. `python3 doc/datasheet.py BUILD --run NAME` regenerates doc/datasheet.md and its plots from a run's build folder.
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Magic and netgen (through signoff), the stock OpenROAD flow under $FLOW_HOME with OpenROAD, KLayout and eqy, and a Python with the klayout module in $PYTHON_EXE, into which .ci/run installs gdstk. .ci/run installs the Python packages and runs `make test`.
 

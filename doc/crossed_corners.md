@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow devices with the low supply and fast devices with the high supply. The specification's ranges (1.08 to 1.32 V, -40 to 125 C, and passives that move apart from the transistors) also allow the crossings below. We run every block bench and the project's own rows there with `make crossed` (signoff/iwaku_crossed.toml), outside CI, because a whole-circuit bench at a new corner would bind every locked row there too.
+The locked corners pair slow devices with the low supply and fast devices with the high supply. The specification's ranges (1.08 to 1.32 V, -40 to 125 C, and passives that move apart from the transistors) also allow the crossings below. `make crossed` (signoff/iwaku_crossed.toml) runs the shortest bench of each block there, outside CI: the clock generator (clkgen), the sampler with the drawn bootstrap generator (sampler), the slices and the FFT joins (settling), the P1 and P2 drivers on the four slices (boost), the RO, O and F1 drivers (rocheck), and the test mux and buffer (testmux). A whole-circuit bench at a new corner would bind every locked row there too. The configuration sits in signoff/ with the others, and its first lines say that CI does not run it.
 
 | Corner | Devices | VDD | VDDH | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -13,24 +13,37 @@ The locked corners pair slow devices with the low supply and fast devices with t
 
 ## Results
 
-From one `make crossed` run (signoff run signoff/iwaku_crossed.toml, SIGNOFF OPEN with the three driver rows below open in signoff/pending), made with the cells of commit c16c4d7, after the reset switches of pfb_fft grew to 8 um (doc/notes/unit_clearing_residue.md). The sampler bench simulates the drawn bootstrap generator and branch 0 as extracted by Magic; the other benches are schematic. Of the figures of the run before the reset switches grew, only the settling bench's moved, by at most 0.0002 %.
+From one run of `signoff run signoff/iwaku_crossed.toml -j 6` (the command of `make crossed`), made with the cells of commit fe2e0c4. It ended SIGNOFF PASS, and its spec check took 489 s. A run of the same benches before the last edit to pfb_boostdrv took 51 CPU minutes. The sampler bench simulates the drawn bootstrap generator and branch 0 as extracted by Magic. The other benches are schematic. Rows marked VCM 0.43 V run with VCM at the top of its range.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|
-| sfdr_crossed (dB) | at least 62 | 86.77 | 87.52 | 78.25 | 90.94 | 84.01 | 86.64 |
-| clock_gap_min_crossed (ns) | at least 0.3 | 0.412 | 0.385 | 0.474 | 0.366 | 0.412 | 0.387 |
-| clock_gap_max_crossed (ns) | at most 0.6 | 0.422 | 0.389 | 0.485 | 0.370 | 0.418 | 0.395 |
-| bootstrap_stress_crossed (V) | at most 1.65 | 1.469 | | | 1.475 | 1.340 | 1.334 |
-| settling_bridge_crossed (%) | at most 0.1 | 0.0013 | 0.0078 | 0.0053 | 0.0055 | | |
-| settling_join_crossed (%) | at most 0.1 | 0.0010 | 0.0007 | 0.0028 | 0.0003 | | |
-| overdrive_crossed (V) | at least 0.15 | | 0.150 | 0.158 | | 0.261 | 0.352 |
-| driver_vgs_crossed (V) | at most 1.65 | **1.651** | | | 1.618 | | |
-| driver_vgd_crossed (V) | at most 1.65 | **1.666** | | | 1.618 | | |
-| driver_vds_crossed (V) | at most 1.65 | **1.651** | | | 1.618 | | |
+| sfdr_crossed (dB) | at least 62 | 88.28 | 86.21 | 78.04 | 91.02 | 83.00 | 86.09 |
+| clock_gap_min_crossed (ns) | at least 0.3 | 0.413 | 0.385 | 0.474 | 0.367 | 0.414 | 0.388 |
+| clock_gap_max_crossed (ns) | at most 0.6 | 0.423 | 0.391 | 0.485 | 0.370 | 0.419 | 0.396 |
+| bootstrap_stress_crossed (V) | at most 1.65 | 1.469 | | | 1.476 | 1.340 | 1.334 |
+| settling_bridge_crossed (%) | at most 0.1 | 0.0185 | 0.0120 | 0.0128 | 0.0166 | | |
+| settling_join_crossed (%) | at most 0.1 | 0.0136 | 0.0076 | 0.0080 | 0.0121 | | |
+| overdrive_crossed (V) | at least 0.15 | | 0.3031 | 0.2150 | | 0.3225 | 0.3747 |
+| overdrive_vcm_high_crossed (V), VCM 0.43 V | at least 0.15 | | 0.2877 | 0.2003 | | 0.3087 | 0.3606 |
+| driver_vgs_crossed (V), VCM 0.43 V | at most 1.65 | 1.6427 | | | 1.6214 | | |
+| driver_vgd_crossed (V), VCM 0.43 V | at most 1.65 | 1.6431 | | | 1.6217 | | |
+| driver_vds_crossed (V), VCM 0.43 V | at most 1.65 | 1.6429 | | | 1.6216 | | |
+| small_lines_overdrive_crossed (V) | at least 0.15 | | 0.2750 | 0.1992 | | 0.3083 | 0.3434 |
+| small_lines_overdrive_vcm_high_crossed (V), VCM 0.43 V | at least 0.15 | | 0.2588 | 0.1832 | | 0.2933 | 0.3336 |
+| small_lines_vgs_crossed (V), VCM 0.43 V | at most 1.65 | 1.6329 | | | 1.6149 | | |
+| small_lines_vds_crossed (V), VCM 0.43 V | at most 1.65 | 1.6322 | | | 1.6149 | | |
+| testmux_flips_crossed | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| testmux_gate_level_crossed (mV) | at most 100 | 0.23 | 0.64 | 0.52 | 0.19 | 0.50 | 0.20 |
+| testmux_thick_oxide_crossed (V) | at most 3.63 | 3.629983 | | | 3.629988 | | |
+| testmux_thin_oxide_crossed (V) | at most 1.65 | 1.5399 | | | 1.5211 | | |
 
-An empty cell is a corner that the row does not run at, with the reason in the configuration. Every block kept working at every crossing.
+An empty cell is a corner that the row does not run at. The configuration gives the reason. Every block kept working at every crossing.
 
-## Misses
+## What failed, and the mends
 
-- The P1 and P2 drivers reach 1.666 V gate to drain at ss_cold_high (slow devices at the high supply and -40 C), above the 1.65 V that the process specification sets at 125 C, against 1.590 V at ff_hot. Why the cold slow corner kicks higher than the hot fast one was not looked into in this run. We have not found the process specification's thin-oxide limit at -40 C either, so the row is held to the 125 C figure and stays open in signoff/pending.
-- The kicked overdrive at ff_hot_low (fast devices at 1.08 V and 125 C) is 0.1501 V, met with no margin. Fast devices at 125 C have a low threshold, but the kick is smallest at the low supply.
+The first run on the tree of 8dbc126, with the same rows, failed at two places. Both cells were mended, and each case stays a row above.
+
+- The kicked lines at ss_cold_high and ff_wcs (1.32 V and -40 C). The worst driver device saw 1.6785 V and the worst small-line device 1.6746 V, both at ss_cold_high with VCM at 0.43 V. The kick share is highest where the devices are slow and cold. ON's falling edge also pulled the kick stage's KGB 27 mV below VSS under a kicked line. The kick stage now takes a copy of ON that falls 20 ps later, and six boost capacitors are smaller (doc/notes/kick_level_crossed_corners.md). P1's stress margin at ss_cold_high is the smallest left, 7 mV.
+- The test buffer's XPO at ff_wcs saw 3.630001 V, 1.3 uV above VDDH. REF is parked at VDDH through XPO, and it sat 16 uV above VDDH because the cascode midpoints creep up once the buffer is off. XPO is now 8 um (doc/notes/testbuf_ref_park.md). The row passes by 12 uV, because ENH sits above VSS, and the residue has not been removed.
+
+The thin-oxide rows are held to 1.65 V, which the process specification gives at 125 C. We have not found its limit at -40 C.
