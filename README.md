@@ -25,34 +25,34 @@ Iwaku is a passive charge-domain polyphase-FFT filter bank on IHP SG13G2 for the
 
 ## Results
 
-Figures from the clean-clone run of commit 2456b3d (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below). It ended SIGNOFF OPEN on the main configuration, with the two project's own rows below that signoff/pending lists as open, and SIGNOFF PASS on the sampling configuration. Every row of the specification is met. The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted; the window and model rows come from the Python model on those same netlists. doc/datasheet.md gives every row at every corner, generated from the same run.
+Figures from the clean-clone run of commit 42c2ab7 (`bash .ci/run` with an empty HOME on 8 cores, called "CI run" below). It ended SIGNOFF OPEN on the main configuration, with the two project's own rows below that signoff/pending lists as open, and SIGNOFF PASS on the sampling configuration. Every row of the specification is met. The whole-circuit benches simulate pfb_bootstrap and pfb_slice0 from their extracted layouts and every other block as a schematic with estimated wire loads; the sampling configuration simulates the two drawn cells alone, extracted; the window and model rows come from the Python model on those same netlists. doc/datasheet.md gives every row at every corner, generated from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | sidelobe: model with mismatch, worst of 16 seeds (dB) | 38 (stretch 45) | 54.74 | 54.91 | 54.91 | 54.53 | met |
-| function_tt, function: smallest centre gain (dB) | -3 to 0 | -1.990 | -1.936 | -1.959 | -2.071 | met |
-| gain_match: spread of the four centre gains (dB) | 0.5 | 0.018 | 0.030 | 0.061 | 0.017 | met |
-| isolation: channel-1 tone, other channels lower by (dB) | 30 | 62.3 | 62.4 | 62.0 | 61.5 | met |
+| function_tt, function: smallest centre gain (dB) | -3 to 0 | -1.984 | -1.943 | -1.938 | -2.074 | met |
+| gain_match: spread of the four centre gains (dB) | 0.5 | 0.018 | 0.032 | 0.028 | 0.018 | met |
+| isolation: channel-1 tone, other channels lower by (dB) | 30 | 62.2 | 62.0 | 62.3 | 61.7 | met |
 | sfdr, sampling configuration (extracted), worst of 5 seeds (dB) | 62 | 84.37 | 79.63 | 77.93 | 88.89 | met |
 | sfdr, whole-circuit configuration, nominal (dB) | 62 | 91.7 | 89.5 | 82.8 | 88.5 | met |
 | sfdr_250mhz (stretch, whole-circuit configuration) (dB) | 62 | 89.8 | 84.6 | 80.9 | 88.0 | met |
 | noise: worst channel, without O (uVrms) | 300 | | 256 | | 282 | met |
-| coefficients: test mode, share of 40/240 (%) | 3 | 0.12 | 0.14 | 0.19 | 0.13 | met |
-| power: test buffer off (mW) | 4 | 2.00 | | | | met |
-| model_agreement: channel-1 centre gain, model against transistors (dB) | 0.5 | 0.040 | 0.035 | 0.024 | 0.044 | met |
+| coefficients: test mode, share of 40/240 (%) | 3 | 0.12 | 0.17 | 0.18 | 0.12 | met |
+| power: test buffer off (mW) | 4 | 1.90 | | | | met |
+| model_agreement: channel-1 centre gain, model against transistors (dB) | 0.5 | 0.039 | 0.032 | 0.034 | 0.042 | met |
 | logic_bench, logic_reset: failures, unknown outputs | 0 | 0, 0 | | | | met |
 | flow_violations, flow_setup, flow_hold (slow and fast corners in one run) | 0, 0 ns, 0 ns | 0, 0.554 ns, 0.109 ns | | | | met |
-| sidelobe_transistors (project's own): channel 0 at the two highest predicted lobes (dB) | 55 | 55.37 | 55.07 | 53.72 | 55.37 | open, not converged |
-| end_taps (project's own): taps 0 and 12 in test mode against one unit (%) | 1 | 1.73 | 1.22 | 1.14 | 2.59 | open |
+| sidelobe_transistors (project's own): channel 0 at the two highest predicted lobes (dB) | 55 | 55.34 | 54.84 | 54.89 | 55.47 | open, not converged |
+| end_taps (project's own): taps 0 and 12 in test mode against one unit (%) | 1 | 1.73 | 1.24 | 1.15 | 2.60 | open |
 | input_coupling (project's own): differential coupling left on the held nodes (units) | 0.1 | 0.0006 | | | | met |
-| window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.4 | 56.3 | 55.8 | 56.1 | met |
+| window_prediction (project's own): predicted side-lobe from test mode (dB) | 55 | 56.4 | 55.9 | 55.9 | 56.2 | met |
 | first_frame (project's own): first VALID frame, zero input (mV) | 2 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 
-The centre gains at tt are -1.972 dB (DC), -1.977 dB (I), -1.978 dB (Q) and -1.990 dB (fs/2). With the O opening counted, the noise is 455 uVrms at ss_hot and 504 uVrms at ff_hot, an upper bound on the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. Its bench still reads each opening between two single nodes, which the design review found to overstate it (signoff/pending). The flow's slacks at 250 MHz are printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
+The centre gains at tt are -1.966 dB (DC), -1.973 dB (I), -1.973 dB (Q) and -1.984 dB (fs/2). With the O opening counted, the noise is 455 uVrms at ss_hot and 504 uVrms at ff_hot, an upper bound on the figure the ADC sees. Noise is an estimate from .noise on each phase's network, propagated through the charge equations, since ngspice has no periodic noise analysis. Its bench still reads each opening between two single nodes, which the design review found to overstate it (signoff/pending). The flow's slacks at 250 MHz are printed and not judged. Each of the four planted faults (tests/faults/) was caught in the CI run.
 
-The side-lobe on the transistors is read at reltol 1e-2, and short decks at 1e-3 move the same lobe by 0.5 dB at tt and 3.4 dB at ss_cold, so those figures carry no digit that is settled (doc/notes/sidelobe_transistors.md). Tap 12 reads high in test mode while tap 0 is within 0.3 %, and the cause is not found yet (doc/notes/slice0_end_taps.md).
+The side-lobe on the transistors is read at reltol 1e-2, and short decks at 1e-3 move the same lobe by 0.5 dB at tt and 3.4 dB at ss_cold, so those figures carry no digit that is settled (doc/notes/sidelobe_transistors.md). Tap 12 reads high in test mode while tap 0 is within 1.0 %, and the cause is not found yet (doc/notes/slice0_end_taps.md).
 
-The project's own rows (CI run, every one met but the two above): clock gap 0.331 to 0.558 ns on the clock generator's bench and 0.326 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.425 ns and line gap at least 0.020 ns on the whole circuit (doc/notes/kick_release_order.md); P2 bridge residue at most 0.014 % and F1 join residue at most 0.008 % at the slow corners (0.1 %); kicked overdrive at least 0.197 V (P1 after its hold, P2) and 0.211 V (RO, O, F1) at the slow corners with VCM at 0.40 V, and 0.189 V and 0.200 V with VCM at 0.43 V (0.15 V); drivers at most 1.622 V at ff_hot with VCM at 0.43 V (1.65 V); thin oxide at most 1.625 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.629984 V on the whole circuit and 3.629979 V on the test mux's bench (VDDH, 3.63 V); the test mux's gates within 1 mV of VDDH and no missed flip; the sequencer's older testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
+The project's own rows (CI run, every one met but the two above): clock gap 0.331 to 0.558 ns on the clock generator's bench and 0.325 to 0.562 ns over five seeds at ss_hot, ss_cold and ff_hot (window 0.3 to 0.6 ns); enable margin at least 0.429 ns and line gap at least 0.019 ns on the whole circuit (doc/notes/kick_release_order.md); P2 bridge residue at most 0.014 % and F1 join residue at most 0.008 % at the slow corners (0.1 %); kicked overdrive at least 0.173 V (P1 after its hold, P2) and 0.181 V (RO, O, F1) at the slow corners with VCM at 0.40 V, and 0.173 V and 0.167 V with VCM at 0.43 V (0.15 V); drivers at most 1.600 V and the RO, O and F1 drivers 1.582 V at ff_hot with VCM at 0.43 V (1.65 V); thin oxide at most 1.609 V over a frame of the whole circuit at ff_hot with VCM at 0.43 V (1.65 V); thick oxide at most 3.629978 V on the whole circuit and 3.629959 V on the test mux's bench (VDDH, 3.63 V); the test mux's gates within 1 mV of VDDH and no missed flip; the sequencer's older testbench with no failure on the RTL and on the kit-cell netlist, and through d_cosim.
 
 ## Blocks
 
@@ -100,28 +100,28 @@ The sequencer is RTL (rtl/pfb_sequencer.sv), synthesized to the kit's standard c
 
 ## Run times
 
-The CI run took 4,118 s (69 minutes) with an empty HOME on 8 cores, against the 40 minutes and 300 CPU minutes that CI aims at (signoff/pending lists it). The main configuration's checks took 3,638 s of simulation and 456 s for the planted faults; the sampling configuration ran beside it on four slots and ended after 2,257 s. CPU minutes come from benches/cpu_monitor.py, which reads every ngspice process's CPU time every 2 s; the planted faults' reruns are not in the table. The window bench takes about a second a seed, the logic bench and the flow run outside ngspice (about 0.1 and 1.3 minutes of wall time).
+The CI run took 2,409 s (40.2 minutes) with an empty HOME on 8 cores, against the 40 minutes that CI aims at (signoff/pending lists it). The main configuration's checks took 2,131 s of simulation and 260 s for the planted faults. The sampling configuration ran beside it on four slots, and its checks took 1,288 s. CPU minutes come from benches/cpu_monitor.py, which reads every ngspice process's CPU time every 2 s. The planted faults' reruns are not in the table. The window bench takes about a second a seed. The logic bench and the flow run outside ngspice (about 0.1 and 1.0 minutes of wall time).
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_hot | Other runs | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| iwaku | boost |  | 1.4 | 1.4 |  | 3 more runs (VCM 0.43 V), 4.0 | 6.8 |
-| iwaku | channels | 31.0 | 26.5 | 29.7 | 28.5 |  | 115.7 |
-| iwaku | clkgen | 0.5 | 0.5 | 0.5 | 0.6 | 15 more runs, 9.7 | 11.8 |
-| iwaku | model | 3.5 | 3.0 | 3.1 | 3.1 |  | 12.7 |
+| iwaku | boost |  | 0.7 | 0.7 |  | 3 more runs (VCM 0.43 V), 2.1 | 3.5 |
+| iwaku | channels | 19.2 | 16.4 | 18.2 | 17.9 |  | 71.7 |
+| iwaku | clkgen | 0.3 | 0.3 | 0.3 | 0.3 | 15 more runs, 4.4 | 5.6 |
+| iwaku | model | 2.1 | 1.9 | 2.1 | 2.1 |  | 8.2 |
 | iwaku | noise |  | 0.1 |  | 0.1 |  | 0.2 |
-| iwaku | phases | 3.7 | 3.2 | 3.7 | 3.5 |  | 14.1 |
-| iwaku | power | 6.6 |  |  |  |  | 6.6 |
-| iwaku | rocheck |  | 0.3 | 0.3 |  | 3 more runs (VCM 0.43 V), 0.9 | 1.5 |
-| iwaku | sampler | 3.6 | 3.5 | 3.5 | 3.2 | 4 more runs (250 MHz), 14.3 | 28.1 |
-| iwaku | sequencer_cosim | 0.4 |  |  |  |  | 0.4 |
-| iwaku | settling |  | 1.1 | 1.0 |  |  | 2.1 |
-| iwaku | stress |  |  |  |  | 1 run (ff_hot, VCM 0.43 V), 17.1 | 17.1 |
-| iwaku | testmode | 22.7 | 20.4 | 22.8 | 22.4 |  | 88.3 |
-| iwaku | testmux | 0.7 | 0.6 | 0.7 | 0.6 |  | 2.6 |
-| iwaku_sampler | sampler |  |  |  |  | 20 runs (5 seeds at each corner), 97.4 | 97.4 |
-| all | | | | | | | 405 |
+| iwaku | phases | 2.5 | 2.1 | 2.3 | 2.2 |  | 9.1 |
+| iwaku | power | 4.2 |  |  |  |  | 4.2 |
+| iwaku | rocheck |  | 0.2 | 0.2 |  | 3 more runs (VCM 0.43 V), 0.6 | 1.0 |
+| iwaku | sampler | 2.3 | 2.2 | 2.2 | 2.1 | 4 more runs (250 MHz), 7.2 | 16.0 |
+| iwaku | sequencer_cosim | 0.3 |  |  |  |  | 0.3 |
+| iwaku | settling |  | 0.5 | 0.5 |  |  | 1.0 |
+| iwaku | stress |  |  |  |  | 1 run (ff_hot, VCM 0.43 V), 10.4 | 10.4 |
+| iwaku | testmode | 12.9 | 12.5 | 13.9 | 13.4 |  | 52.7 |
+| iwaku | testmux | 0.4 | 0.4 | 0.4 | 0.4 |  | 1.6 |
+| iwaku_sampler | sampler |  |  |  |  | 20 runs (5 seeds at each corner), 53.9 | 53.9 |
+| all | | | | | | | 240 |
 
-The runs add up to 405 CPU minutes, 51 minutes of all 8 cores before any build. The channels bench now reads nine frames, which doubled it, and the sampling configuration no longer runs the 250 MHz stretch row, which the main configuration judges. Under the full load a channels run took 39 to 44 minutes of wall time and a testmode run 30 to 32. The testmode deck runs the sequencer as event-driven gates (doc/notes/sequencer_events_view.md); the channels deck keeps the kit cells. The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md).
+The runs add up to 240 CPU minutes, 30 minutes of all 8 cores before any build. The host of this run was faster than that of the run of 2456b3d (405 CPU minutes): it ran the sampling configuration, whose cells and bench did not change between the two runs, in 54 CPU minutes against 97. Under the full load a channels run took 23 to 26 minutes of wall time and a testmode run 18 to 19. The testmode deck runs the sequencer as event-driven gates (doc/notes/sequencer_events_view.md); the channels deck keeps the kit cells. The whole circuit holds about 2,600 devices with the extracted bootstrap generators' fingers merged (doc/notes/bootstrap_fingers.md).
 
 ## Commands
 

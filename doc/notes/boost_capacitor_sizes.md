@@ -52,3 +52,7 @@ The seven capacitors hold 8.75 pF in 5,810 um2, against 5.13 pF in 3,400 um2 bef
 ## P1 on the drawn slices
 
 The table above was counted with the slices' P1 route at 125.5 fF each and with the sharing switches as schematic devices of several fingers. Branch 0 now carries P1 on a track beside its switch column (81.9 fF), the schematic slices are written as branch 0 is drawn, and the boost bench loads P1 and P2 with the four slices themselves. On that bench at tt the P1 line counts 966 fF (659 fF of slices, gates and wire, 216 fF of driver, 90 fF of route to the driver), so its capacitor is now 44.0 um (2.90 pF), three times the count. The boost bench then gives at least 0.197 V of overdrive (P1 at the end of its hold, and P2) at ss_cold and 0.189 V with VCM at 0.43 V, and 1.622 V on the worst device at ff_hot with VCM at 0.43 V (CI run of 2456b3d).
+
+## Later trim
+
+A run at the crossed corners put 1.6785 V on a P2 driver device at slow devices, 1.32 V and -40 C, with these sizes. The capacitors of P2, R, F1, F2, O and RO are now smaller, and the kick on those lines is about 0.66 VCM at tt (doc/notes/kick_level_crossed_corners.md). P1 keeps 44.0 um.
