@@ -32,23 +32,25 @@ The supply range passes straight into the kicked level. For each line, the margi
 | P2 | 30.0 um | 24.5 um (905 fF) | 0.663 VCM |
 | R, F1, F2 | 25.0 um | 20.5 um (634 fF) | 0.644 VCM (F1) |
 | O | 19.0 um | 15.8 um (379 fF) | 0.664 VCM |
-| RO | 18.0 um | 15.0 um (343 fF) | 0.670 VCM |
+| RO | 18.0 um | 15.0 um (343 fF) | 0.669 VCM |
 | P1 | 44.0 um | 44.0 um (2.91 pF) | 0.710 VCM |
 
-(Capacitance and kick from the boost and rocheck benches at tt, `signoff sim` on this tree, schematic.)
+(Capacitance and kick from the boost and rocheck benches at tt, `signoff sim` on the tree of 42c2ab7, schematic.)
 
-P1 keeps its capacitor. Its line and capacitor hold more charge than XLU supplies within its pulse, so the kick starts short of VDD, and a smaller capacitor starts it higher. At 38.5 um its peak at ss_cold_high moved by 1 mV while its overdrive at ss_cold fell by 10 mV. Once ONS removed the undershoot, P1 met its stress row as it stands.
+P1 keeps its capacitor. Its line and capacitor hold more charge than XLU supplies within its pulse, so the kick starts short of VDD, and a smaller capacitor starts it higher. At 38.5 um its peak at ss_cold_high moved by 1 mV while its overdrive at ss_cold fell by 10 mV. Once ONS had cut the undershoot, P1 met its stress row as it stands.
 
 Two other cures were tried on the boost bench at ss_cold_high and dropped: a 16 um XKA1, and a PMOS from VDD onto KY with its gate on ON. Both raised KGB faster at the end of the window. The faster edge lifted PG and KZ further, to 1.684 and 1.697 V on the worst device.
 
 ## Result
 
-The crossed-corner run of this tree (doc/crossed_corners.md, schematic) reads 1.6431 V on the worst line-driver device and 1.6329 V on the small lines at ss_cold_high with VCM at 0.43 V. The worst devices are XPD1, XPD2 and XZN of the P1 driver. The P1 line peaks at 1.6345 V, and the lift that remains takes PG and KZ 8 mV above it. The lowest overdrive at the crossed corners is 0.2003 V on P1 and P2 and 0.1832 V on the small lines, both at ss_bcs with VCM at 0.43 V. At the locked corners, `signoff sim` runs of this tree read:
+The crossed-corner run of this tree (doc/crossed_corners.md, schematic) reads 1.6431 V on the worst line-driver device and 1.6329 V on the small lines at ss_cold_high with VCM at 0.43 V. The worst devices are XPD1, XPD2 and XZN of the P1 driver. The P1 line peaks at 1.6345 V, and the lift that remains takes PG and KZ 8 mV above it. The lowest overdrive at the crossed corners is 0.2003 V on P1 and P2 and 0.1832 V on the small lines, both at ss_bcs with VCM at 0.43 V. At the locked corners, the clean-clone CI run of 42c2ab7 reads (schematic drivers, pfb_slice0 extracted on the boost bench):
 
 | Bench | Overdrive, ss_cold, VCM 0.43 V | Overdrive, ss_hot, VCM 0.43 V | Worst device, ff_hot, VCM 0.43 V |
 |---|---|---|---|
 | boost (P1, P2) | 0.1725 V (was 0.1892 V) | 0.2182 V | 1.5995 V (was 1.622 V) |
 | rocheck (RO, O, F1) | 0.1674 V (was 0.1998 V) | 0.2063 V | 1.582 V |
+
+The figures in brackets are from `signoff sim` runs of 8dbc126, and 1.622 V from the CI run of 2456b3d.
 
 The kick is now about 0.66 VCM at tt on the trimmed lines, against the plan's 0.75 VCM. This changes the plan's Headroom section on the strength of simulation. Three times the line, or a kick of 0.75 VCM, would put P2 at 1.65 V at 1.32 V and -40 C.
 
