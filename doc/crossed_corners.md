@@ -41,7 +41,7 @@ An empty cell is a corner that the row does not run at. The configuration gives 
 
 ## What failed, and the mends
 
-The first run on the tree of 8dbc126, with the same rows, failed at two places. Both cells were mended, and each case stays a row above.
+The first run on the tree of 8dbc126, with the same rows, failed at two places. (Its test-mux gate-level row went unread, because the crossed configuration's testmux bench lacked the main configuration's as_printed key; the key is there now.) Both cells were mended, and each case stays a row above.
 
 - The kicked lines at ss_cold_high and ff_wcs (1.32 V and -40 C). The worst driver device saw 1.6785 V and the worst small-line device 1.6746 V, both at ss_cold_high with VCM at 0.43 V. The kick share is highest where the devices are slow and cold. ON's falling edge also pulled the kick stage's KGB 27 mV below VSS under a kicked line. The kick stage now takes a copy of ON that falls 20 ps later, and six boost capacitors are smaller (doc/notes/kick_level_crossed_corners.md). P1's stress margin at ss_cold_high is the smallest left, 7 mV.
 - The test buffer's XPO at ff_wcs saw 3.630001 V, 1.3 uV above VDDH. REF is parked at VDDH through XPO, and it sat 16 uV above VDDH because the cascode midpoints creep up once the buffer is off. XPO is now 8 um (doc/notes/testbuf_ref_park.md). The row passes by 12 uV, because ENH sits above VSS, and the residue has not been removed.
