@@ -88,7 +88,7 @@ The project's own rows (CI run, every one met but the two above): clock gap 0.33
 - Every half bus carries the same junctions: dummy output junctions on the four halves without an output switch, and stages 1 and 2 put one drain and one source on every half (doc/notes/bus_junction_balance.md).
 - The clock generator's gap is an rppd and gate-capacitance RC, and its PHI2 buffer is scaled to the lighter PHI2 load (doc/notes/clkgen_gap_loads.md).
 - The kicked line drivers keep their pull-up's well on VDD, and its gate follows the line while the line is kicked, which stopped P1 drooping over its 15 ns hold (doc/notes/pullup_gate_follows_line.md, doc/notes/kick_release_order.md). The boost capacitors are sized to lines that carry branch 0's extracted wiring, counted by the boost and rocheck benches, which load each line as the whole circuit does (doc/notes/boost_capacitor_sizes.md). Every overdrive row also runs with VCM at 0.43 V.
-- The kicked lines other than P1 lift by about 0.66 VCM at tt, not the plan's 0.75 VCM. At 1.32 V and -40 C, a crossing that the locked corners leave out, a kick of 0.74 VCM put 1.6785 V on a driver device. The capacitors now sit midway between the overdrive and thin-oxide rows, and the kick stage's foot takes a copy of ON that falls 20 ps after it, which cuts a 27 mV undershoot under the kicked line to 8 mV (doc/notes/kick_level_crossed_corners.md). The test buffer's off-state park of REF is 8 um wide, so that REF no longer sits 16 uV above VDDH (doc/notes/testbuf_ref_park.md).
+- The kicked lines other than P1 lift by about 0.66 VCM at tt, not the plan's 0.75 VCM. At 1.32 V and -40 C, a crossing that the locked corners leave out, the lines trimmed to a kick of 0.74 VCM at tt put 1.6785 V on a driver device. The capacitors now sit midway between the overdrive and thin-oxide rows, and the kick stage's foot takes a copy of ON that falls 20 ps after it, which cuts a 27 mV undershoot under the kicked line to 8 mV (doc/notes/kick_level_crossed_corners.md). The test buffer's off-state park of REF is 8 um wide, so that REF no longer sits 16 uV above VDDH (doc/notes/testbuf_ref_park.md).
 - The test-mux level shifters pull up through a PMOS mirror, every thick-oxide device sits under a cascode, and the test buffer parks its off-state nodes at VDDH together, so no thick-oxide device sees more than VDDH (doc/notes/testmux_thick_oxide_vddh.md).
 - The whole-circuit decks run the drawn bootstrap generator from Magic's extraction with its parallel fingers merged (doc/notes/bootstrap_fingers.md); the sampling configuration judges Magic's own netlist.
 - The sampling switches are 0.5 um a unit, and the whole-circuit decks run the sequencer as its synthesized kit-cell netlist, as before (doc/notes/sampling_switch_width.md, doc/notes/cosim_time_reversal.md).

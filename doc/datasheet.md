@@ -265,7 +265,7 @@ These items stand open in signoff/pending. The release run (`make release`) ende
 
 | Item | State |
 |---|---|
-| `ci_budget` | CI is over the 40 minutes on 8 cores that it aims at, by a little: the clean-clone run of 42c2ab7 took 2,409 s (40.2 minutes) and 240 CPU minutes of simulation (README, Run times). That host ran the unchanged sampling configuration in 54 CPU minutes against 97 in the run of 2456b3d, so most of the drop from 405 CPU minutes is the host's, and a slower host is over both aims again. The specification's 30 minutes and a landing on 2 cores stay open. The levers of the plan's Simulation cost section are not taken yet. Within the 120-minute limit |
+| `ci_budget` | CI is over the 40 minutes on 8 cores that it aims at, by a little: the clean-clone run of 42c2ab7 took 2,409 s (40.2 minutes) and 240 CPU minutes of simulation (README, Run times). That host ran the unchanged sampling configuration in 54 CPU minutes against 97 in the run of 2456b3d, so most of the drop from 405 CPU minutes is the host's, and a slower host is over both aims again. The specification's 30 minutes and a landing on 2 cores stay open. The levers of the plan's Simulation cost section are not taken yet. |
 | `iwaku:spec:sidelobe_transistors` | channel 0's side-lobe on the transistors reads 55.34 / 54.84 / 54.89 / 55.47 dB (tt / ss_hot / ss_cold / ff_hot, CI run of 42c2ab7), but the figure is not converged at the bench's reltol of 1e-2: in short decks the same lobe moves by 0.5 dB at tt and 3.4 dB at ss_cold at 1e-3, and at ss_cold two decks at 1e-2 read it 12 dB apart (doc/notes/sidelobe_transistors.md). One attempt recorded (the branch-weight and bus repairs, from 48.2 dB at tt); the 50 ohm source costs another 1.1 dB at 0.2138 fs |
 | `iwaku:spec:end_taps` | taps 0 and 12 against one unit in test mode: 1.73 / 1.24 / 1.15 / 2.60 % (tt / ss_hot / ss_cold / ff_hot, CI run of 42c2ab7), the worst is tap 12 at every corner (1.012 to 1.026 units), tap 0 reads 0.990 to 1.011. Tap 12's weight is that of tap 0 within 0.01 fF and the cause is not found yet; P1's rise comes 0.84 ns after tap 12's gate has fallen (doc/notes/slice0_end_taps.md). One attempt recorded (the MIM trim, from 1.046 to 1.063 units) |
 | `review_16_noise_nodes` | noise read between single row nodes and added with one sign on both sides of an opening; not built yet |
